@@ -1,0 +1,34 @@
+.subckt tracker inp inn outp outn code0 code1 code2 code3 code4 code5 ibias vcm vdd vss
+
+xbias ibias vbn vbp vcas vcm vdd vss bias_mirror
+
+* input pole: 150 ohm per side into the 0.42 pf bank
+xpole inp inn rcp rcn code0 code1 code2 code3 code4 code5 vss rcpole
+
+* node a: gm1 in, gfb out (inputs crossed)
+xgm1 rcp rcn ap an vctla vfba vbn vbp vcas vcm vdd vss mgtr_gm
+xgfb outn outp ap an vctla vfba vbn vbp vcas vcm vdd vss mgtr_gm
+* fixed part: 12 units less the four cell ports on the node, about 4 units
+xca ap an code0 code1 code2 code3 code4 code5 vss capbank6 wu=10.835 lu=10.835 nfix=8 wsw=7
+
+* node b: gm2 in, damping gd out (inputs crossed)
+xgm2 ap an outp outn vctlb vfbb vbn vbp vcas vcm vdd vss mgtr_gm
+xgd outn outp outp outn vctlb vfbb vbn vbp vcas vcm vdd vss mgtr_gm
+* fixed part: 12 units less the 1 pf mixer load and the four cell ports
+xcb outp outn code0 code1 code2 code3 code4 code5 vss capbank6 wu=14.535 lu=14.535 nfix=7 wsw=12.5
+
+* each node's two dda outputs reach its four load gates over one route
+rwire_cma vfba vctla 2
+rwire_cmb vfbb vctlb 2
+
+* wire loads, estimated
+cwire_rcp rcp vss 20f
+cwire_rcn rcn vss 20f
+cwire_ap ap vss 40f
+cwire_an an vss 40f
+cwire_outp outp vss 40f
+cwire_outn outn vss 40f
+cwire_vctla vctla vss 20f
+cwire_vctlb vctlb vss 20f
+
+.ends tracker

@@ -1,0 +1,239 @@
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from measure import netcopy, post
+from measure.spectrum import MeasureError
+
+ROOT = Path(__file__).resolve().parents[1]
+TRACKER = ROOT / "design" / "tracker.spice"
+FIXTURE = ROOT / "benches" / "common" / "fixture.sp"
+FIND_CODE = ROOT / "benches" / "common" / "find_code.sp"
+BIAS_CHECK = ROOT / "benches" / "common" / "bias_check.sp"
+TWOTONE = ROOT / "benches" / "twotone.sp"
+
+F1, F2, WINDOW = 45e6, 50e6, 400e-9
+CELL, NET, TIE = "mgtr_gm", "vct", "vss"
+
+# find_code.sp compares against its target in exactly these two places
+TARGET = "100e6"
+TARGET_USES = ("abs(fc_try - 100e6)", "if fc_try > 100e6")
+
+# a failed trial of the code search leaves fc_try at 0, which find_code.sp expects
+MAY_FAIL = re.compile(r"^\s*error: measure\s+fc_try\b", re.IGNORECASE)
+
+NUMBER = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
+
+
+class TechniqueError(ValueError):
+    pass
+
+
+def retarget(text, frequency):
+    """Return find_code.sp text aimed at `frequency` (Hz) instead of 100 MHz."""
+    for use in TARGET_USES:
+        count = text.count(use)
+        if count != 1:
+            raise TechniqueError(f"find_code: expected '{use}' exactly once, found {count}")
+    if text.count(TARGET) != len(TARGET_USES):
+        raise TechniqueError(
+            f"find_code: {TARGET} appears {text.count(TARGET)} times, expected {len(TARGET_USES)}"
+        )
+    return text.replace(TARGET, f"{frequency:.6e}")
+
+
+def read_value(text, name):
+    """Last value printed as `name = number` in an ngspice log."""
+    matches = re.findall(rf"^\s*{re.escape(name)}\s*=\s*{NUMBER}\s*$", text, re.MULTILINE)
+    if not matches:
+        raise TechniqueError(f"no {name} in the log")
+    value = float(matches[-1])
+    if not math.isfinite(value):
+        raise TechniqueError(f"{name} is {value}")
+    return value
+
+
+def log_errors(text):
+    errors = []
+    for line in text.splitlines():
+        if MAY_FAIL.match(line):
+            continue
+        if line.startswith("Error") or "error:" in line.lower():
+            errors.append(line.strip())
+    return errors
+
+
+def figures(im3_on, im3_off, fc_on, fc_off):
+    return {
+        "im3_gain_db": im3_off - im3_on,
+        "recode_err_pct": 100.0 * abs(fc_off - fc_on) / fc_on,
+    }
+
+
+def report(values):
+    lines = []
+    for name, value in values.items():
+        if isinstance(value, int):
+            lines.append(f"{name} = {value}")
+        else:
+            lines.append(f"{name} = {round(value, 4) + 0.0:.4f}")
+    return "\n".join(lines)
+
+
+def twotone_parts(text):
+    """Source lines and the tran statement of benches/twotone.sp."""
+    sources = [line.strip() for line in text.splitlines() if line.lower().startswith("vin")]
+    trans = [line.strip() for line in text.splitlines() if line.strip().lower().startswith("tran ")]
+    if len(sources) != 4 or len(trans) != 1:
+        raise TechniqueError(
+            f"twotone.sp: expected 4 tone sources and 1 tran, found {len(sources)} and {len(trans)}"
+        )
+    return sources, trans[0]
+
+
+def deck(title, header, netlist, sources, find_code, bias, tran, data):
+    lines = [
+        title,
+        f".include {header}",
+        f".include {netlist}",
+        f".include {TRACKER}",
+        f".include {FIXTURE}",
+        "",
+        *sources,
+        "",
+        f".include {find_code}",
+        *bias,
+        "",
+        ".control",
+        'echo "code = $code"',
+        "",
+        "* cutoff as in the ac bench",
+        "ac dec 50 1e6 2e9",
+        "let vo = db(v(outp)-v(outn))",
+        "meas ac gain10_db find vo at=10e6",
+        "let lim = gain10_db - 3",
+        "meas ac fc when vo=$&lim fall=last",
+        "let fc_mhz = fc/1e6",
+        "print fc_mhz",
+        "",
+        "* two-tone as in the twotone bench",
+        "save outp outn",
+        tran,
+        "let vout = v(outp) - v(outn)",
+        "linearize vout",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata {data} vout",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def simulate(folder, name, text):
+    path = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    path.write_text(text)
+    (folder / f"{name}.dat").unlink(missing_ok=True)
+
+    with open(log, "w") as handle:
+        result = subprocess.run(
+            ["ngspice", "-b", path.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT
+        )
+    output = log.read_text(errors="replace")
+    if result.returncode != 0:
+        raise TechniqueError(f"{log}: ngspice exited with {result.returncode}")
+    errors = log_errors(output)
+    if errors:
+        raise TechniqueError(f"{log}: {errors[0]}")
+    return output
+
+
+def results(folder, name, output):
+    code = read_value(output, "code")
+    if code != int(code) or not 0 <= code <= 63:
+        raise TechniqueError(f"{name}.log: code {code} is not a code")
+    im3 = post.twotone(folder / f"{name}.dat", F1, F2, WINDOW)["im3_dbc"]
+    return {
+        "code": int(code),
+        "fc": read_value(output, "fc_mhz") * 1e6,
+        "idd": read_value(output, "idd_ma"),
+        "im3": im3,
+    }
+
+
+def run(folder, header, netlist):
+    # reject a changed find_code.sp before the first run
+    find_code = FIND_CODE.read_text()
+    retarget(find_code, 100e6)
+    sources, tran = twotone_parts(TWOTONE.read_text())
+
+    # copy with the secondary pair held off
+    copy = folder / f"{CELL}_{NET}_off.spice"
+    text, _ = netcopy.tie_net(Path(netlist).read_text(), CELL, NET, TIE)
+    copy.write_text(text)
+
+    # original at its own 100 MHz code
+    bias = [f".include {BIAS_CHECK}"]
+    title = "technique: secondary pair on, 100 mhz code"
+    text = deck(title, header, netlist, sources, FIND_CODE, bias, tran, "on.dat")
+    output = simulate(folder, "on", text)
+    on = results(folder, "on", output)
+
+    # copy recoded to the original's cutoff
+    target = folder / "find_code_off.sp"
+    target.write_text(retarget(find_code, on["fc"]))
+    # bias_check.sp would void this run because vct sits at vss, so only idd is printed
+    bias = [".control", "op", "let idd_ma = -i(vsup)*1e3", "print idd_ma", ".endc"]
+    title = "technique: secondary pair held off, recoded to the same cutoff"
+    text = deck(title, header, copy, sources, target, bias, tran, "off.dat")
+    output = simulate(folder, "off", text)
+    off = results(folder, "off", output)
+
+    if math.isclose(on["idd"], off["idd"], rel_tol=1e-6):
+        raise TechniqueError(f"the copy changed nothing: supply current {off['idd']} mA in both")
+
+    values = {
+        "im3_on_dbc": on["im3"],
+        "im3_off_dbc": off["im3"],
+        "code_on": on["code"],
+        "code_off": off["code"],
+        "fc_on_mhz": on["fc"] / 1e6,
+        "fc_off_mhz": off["fc"] / 1e6,
+    }
+    values.update(figures(on["im3"], off["im3"], on["fc"], off["fc"]))
+    return values
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="python3 -m measure.technique",
+        description="IM3 of the filter against a copy with the secondary pair held off, recoded "
+        "to the same cutoff. Reads SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST.",
+    )
+    parser.parse_args(argv)
+
+    try:
+        names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
+        missing = [name for name in names if not os.environ.get(name)]
+        if missing:
+            raise TechniqueError(f"{', '.join(missing)} not set")
+        folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
+        header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
+        netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+        values = run(folder, header, netlist)
+    except (TechniqueError, MeasureError, netcopy.NetlistError, OSError) as error:
+        print(f"measure.technique: {error}", file=sys.stderr)
+        return 1
+
+    # nothing reaches stdout until every figure is known
+    print(report(values))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,81 @@
+from pathlib import Path
+
+import pytest
+
+from measure import technique
+from measure.technique import TechniqueError
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).parent / "cases"
+
+
+def printed(values):
+    pairs = (line.split(" = ") for line in technique.report(values).splitlines())
+    return {name: float(value) for name, value in pairs}
+
+
+# figures
+
+def test_known_pair():
+    result = technique.figures(im3_on=-40.0, im3_off=-33.5, fc_on=100e6, fc_off=97e6)
+    assert result["im3_gain_db"] == pytest.approx(6.5)
+    assert result["recode_err_pct"] == pytest.approx(3.0)
+
+
+@pytest.mark.parametrize("fc_off", [110e6, 90e6])
+def test_recode_error_of_either_sign(fc_off):
+    result = printed(technique.figures(-40.0, -30.0, 100e6, fc_off))
+    assert result["recode_err_pct"] == 10.0
+    assert not result["recode_err_pct"] <= 6
+
+
+def test_better_copy_gives_negative_gain():
+    result = printed(technique.figures(im3_on=-30.0, im3_off=-35.0, fc_on=100e6, fc_off=100e6))
+    assert result["im3_gain_db"] == -5.0
+
+
+def test_codes_print_as_integers():
+    text = technique.report({"code_on": 12, "fc_on_mhz": 101.0841})
+    assert text == "code_on = 12\nfc_on_mhz = 101.0841"
+
+
+# ngspice logs
+
+def test_missing_value_raises():
+    text = (CASES / "technique_no_fc.log").read_text()
+    assert technique.read_value(text, "code") == 12
+    assert technique.read_value(text, "idd_ma") == pytest.approx(9.46875, rel=1e-5)
+    for name in ("fc", "fc_mhz"):
+        with pytest.raises(TechniqueError, match=f"no {name} in the log"):
+            technique.read_value(text, name)
+
+
+@pytest.mark.parametrize(
+    "line, fails",
+    [
+        ("Error: measure  fc_try  when(WHEN) : out of interval", False),
+        ("Error: measure  fc  when(WHEN) : out of interval", True),
+        ("Error: a self-biased branch sits at zero current", True),
+        ("stderr: singular matrix error: check node xdut.ap", True),
+        ("Warning: redefinition of .subckt capbank6, ignored", False),
+    ],
+)
+def test_log_errors(line, fails):
+    assert bool(technique.log_errors(f"No. of Data Rows : 67\n{line}\n")) == fails
+
+
+# find_code target
+
+def test_retarget_find_code():
+    text = (ROOT / "benches" / "common" / "find_code.sp").read_text()
+    copy = technique.retarget(text, 101.0841e6)
+    assert "100e6" not in copy
+    assert copy.count("1.010841e+08") == 2
+    assert copy.replace("1.010841e+08", "100e6") == text
+
+
+@pytest.mark.parametrize("old, new", [("100e6", "1e8"), ("fc_try > 100e6", "fc_try >= 100e6")])
+def test_retarget_without_literal_raises(old, new):
+    text = (ROOT / "benches" / "common" / "find_code.sp").read_text().replace(old, new)
+    with pytest.raises(TechniqueError, match="find_code"):
+        technique.retarget(text, 101e6)
