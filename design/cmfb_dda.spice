@@ -1,28 +1,39 @@
-.subckt cmfb_dda outp outn vcm vfb vbn vcas vdd vss
+.subckt cmfb_dda outp outn vcm vfb vbn vdd vss
 
-* sense pairs, lvt so the tails keep their cascode at vcm near 1 v
-xm1 vdd outp sa1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm2 vfb vcm sa2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm3 vdd outn sb1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm4 vfb vcm sb2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* output common mode
+xrsp outp ocm vss sky130_fd_pr__res_high_po w=0.35 l=50 m=1
+xrsn outn ocm vss sky130_fd_pr__res_high_po w=0.35 l=50 m=1
 
-* degeneration cuts the loop's transconductance to about 0.4 of the bare pairs,
-* which puts the unity-gain point below the vctl pole at code 0
-xrdega sa1 sa2 vss sky130_fd_pr__res_high_po w=0.35 l=6.5 m=1
-xrdegb sb1 sb2 vss sky130_fd_pr__res_high_po w=0.35 l=6.5 m=1
+* sense pair
+xm1 d1 ocm s1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1 m=1
+xm2 d2 vcm s1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1 m=1
+xmt1 s1 vbn vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 ad=0.46 as=0.46 pd=3.78 ps=3.78 mult=1 m=1
 
-* cascoded tails, one bias unit under each input
-xmc1 sa1 vcas ta1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmt1 ta1 vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmc2 sa2 vcas ta2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmt2 ta2 vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmc3 sb1 vcas tb1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmt3 tb1 vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmc4 sb2 vcas tb2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmt4 tb2 vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* mirrors of 1/1 um units, 32 units to a pair current, so every ratio is a unit count
+xp1 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=32 m=32
+xp2 d2 d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=32 m=32
+xp2n nr d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=32 m=32
+xnr nr nr vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=32 m=32
+xp1n ns d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=8 m=8
+xns ns ns vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=8 m=8
 
-* output diode, mirrored by the loads at 1:12.5 per side
-xmd vfb vfb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* first stage, a quarter of the pair's current onto vfb
+xp1o vfb d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=8 m=8
+xnro vfb nr vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=8 m=8
+
+* second stage: an integrator on w drives a degenerated pfet onto vfb. It gives the
+* loop the dc gain that absorbs the fixed currents other blocks put on the load gates.
+* The sink under it carries the sum of both pair currents, so it holds no signal.
+* Half of the integrating capacitance goes to vdd, because w follows the supply on
+* the power-up ramp and would otherwise leave the output common mode behind.
+xp2w w d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
+xnsw w ns vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
+xcwn w vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=1
+xcwp w vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=1
+xr3 vdd s3 vss sky130_fd_pr__res_high_po w=0.35 l=21.5 m=1
+xm3 vfb w s3 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=8 m=8
+xnrx vfb nr vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=32 m=32
+xnsx vfb ns vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=32 m=32
 
 cwire_vfb vfb vss 5f
 

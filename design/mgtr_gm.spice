@@ -1,39 +1,58 @@
-.subckt mgtr_gm inp inn outp outn vctl vfb vbn vbp vcas vcm vdd vss
+.subckt mgtr_gm inp inn outp outn vctl vfb vbn vbp vcm vdd vss
 
-* main pair, lvt for headroom at ss_cold
-xmt1 outn inp tail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.25 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xmt2 outp inn tail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.25 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* main pair, lvt for headroom at vcm near 0.92 v
+xmt1 outn inp sp vss sky130_fd_pr__nfet_01v8_lvt w=5.18 l=0.31 ad=0.75 as=0.75 pd=10.94 ps=10.94 mult=6 m=6
+xmt2 outp inn sn vss sky130_fd_pr__nfet_01v8_lvt w=5.18 l=0.31 ad=0.75 as=0.75 pd=10.94 ps=10.94 mult=6 m=6
 
-* tail, 24 bias units at l = 0.5 so it stays saturated near 0.15 v
-xmtail tail vbn vss vss sky130_fd_pr__nfet_01v8 w=96 l=0.5 ad=27.84 as=27.84 pd=192.58 ps=192.58
+* 324 ohm from each source to the shared tail
+xrdp sp tail vss sky130_fd_pr__res_high_po w=2.85 l=1.59 m=1
+xrdn sn tail vss sky130_fd_pr__res_high_po w=2.85 l=1.59 m=1
 
-* secondary pair, pseudo-differential, each with its control transistor
-xst1 outn inp sst1 vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xst2 outp inn sst2 vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xct1 sst1 vct vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.3 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xct2 sst2 vct vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.3 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* tail, in triode, so that the pair can carry the peaks beyond its idle current;
+* its gate comes from the main-pair replica below
+xmtail tail vtg vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=0.73 as=0.73 pd=10.58 ps=10.58 mult=64 m=64
 
-* loads, all under common-mode control so the loop can pull either node out of
-* the state where node a sits low and the output high
-xml1 outp vctl vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=0.5 ad=58 as=58 pd=400.58 ps=400.58
-xml2 outn vctl vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=0.5 ad=58 as=58 pd=400.58 ps=400.58
+* secondary pair with its control transistors, which sit in deep triode
+xst1 outn inp sst1 vss sky130_fd_pr__nfet_01v8_lvt w=4.3 l=0.45 ad=0.62 as=0.62 pd=9.18 ps=9.18 mult=4 m=4
+xst2 outp inn sst2 vss sky130_fd_pr__nfet_01v8_lvt w=4.3 l=0.45 ad=0.62 as=0.62 pd=9.18 ps=9.18 mult=4 m=4
+xct1 sst1 vct vss vss sky130_fd_pr__nfet_01v8 w=4.3 l=0.15 ad=0.62 as=0.62 pd=9.18 ps=9.18 mult=16 m=16
+xct2 sst2 vct vss vss sky130_fd_pr__nfet_01v8 w=4.3 l=0.15 ad=0.62 as=0.62 pd=9.18 ps=9.18 mult=16 m=16
 
-* common-mode feedback
-xcmfb outp outn vcm vfb vbn vcas vdd vss cmfb_dda
+* loads, vdsat near 0.3 v keeps their gm low; all of them on vctl,
+* so that the common-mode loop has the range to pull a node out of a low state
+xml1 outp vctl lp vdd sky130_fd_pr__pfet_01v8 w=4.94 l=1 ad=0.72 as=0.72 pd=10.46 ps=10.46 mult=84 m=84
+xml2 outn vctl ln vdd sky130_fd_pr__pfet_01v8 w=4.94 l=1 ad=0.72 as=0.72 pd=10.46 ps=10.46 mult=84 m=84
+xrlp vdd lp vss sky130_fd_pr__res_high_po w=5.73 l=0.5 mult=8 m=8
+xrln vdd ln vss sky130_fd_pr__res_high_po w=5.73 l=0.5 mult=8 m=8
 
-* self-biasing branch for vct: a replica of one secondary half at 1/16 width
-* mirrored back into its own control gate, which also has a stable zero state
-xsr nsb vcm ssr vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xcr ssr vct vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpsb1 nsb nsb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpsb2 vct nsb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* long diode puts vct well above threshold, so the control transistors sit in triode
-xnsb vct vct vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* common-mode feedback; the dda's output current drives the load gates directly
+xcmfb outp outn vcm vfb vbn vdd vss cmfb_dda
+
+* the cell's own input common mode
+xri1 inp icm vss sky130_fd_pr__res_high_po w=0.35 l=20 m=1
+xri2 inn icm vss sky130_fd_pr__res_high_po w=0.35 l=20 m=1
+
+* main-pair servo: a 1/16 replica of one half on icm, fed from the bias mirror and
+* closed through its tail's gate, sets vtg, so the pair's current follows the mirror
+* at every corner and input common mode
+xmr vtg icm smr vss sky130_fd_pr__nfet_01v8_lvt w=1.94 l=0.31 ad=0.56 as=0.56 pd=4.46 ps=4.46 mult=1 m=1
+xrr smr tr vss sky130_fd_pr__res_high_po w=0.35 l=4.3 m=1
+xtr tr vtg vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=0.73 as=0.73 pd=10.58 ps=10.58 mult=2 m=2
+xpmr vtg vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4.9 l=0.5 ad=1.42 as=1.42 pd=10.78 ps=10.78 mult=1 m=1
+
+* self-bias of the control gates: a 1/16 replica of one secondary half on icm feeds
+* the diode nsb, mirrored into the long diode that makes vct; the loop has a stable
+* zero state
+xsr nsb icm ssr vss sky130_fd_pr__nfet_01v8_lvt w=1.08 l=0.45 ad=0.31 as=0.31 pd=2.74 ps=2.74 mult=1 m=1
+xcr ssr vct vss vss sky130_fd_pr__nfet_01v8 w=4.3 l=0.15 ad=0.62 as=0.62 pd=9.18 ps=9.18 mult=1 m=1
+xpsb1 nsb nsb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=2 m=2
+xpsb2 vct nsb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1 m=1
+xnsb vct vct vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 mult=1 m=1
 
 * start-up: while vct is low, xsu pulls nsb down and the loop leaves zero current
-xsup nsu vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xsus nsu vct vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsu nsb nsu vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsup nsu vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 mult=1 m=1
+xsus nsu vct vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
+xsu nsb nsu vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 mult=1 m=1
 
 * wire loads, estimated
 cwire_outp outp vss 30f

@@ -1,4 +1,4 @@
-.subckt rcpole inp inn rcp rcn code0 code1 code2 code3 code4 code5 vss wu=14.535 lu=14.535 nfix=9.69 wsw=12.5
+.subckt rcpole inp inn rcp rcn code0 code1 code2 code3 code4 code5 vss wu=14.535 lu=14.535 nfix=7.89 wsw=12.5
 
 * series resistors, 150 ohm per side
 * two 300 ohm legs of the 5.73 um width in parallel, 58.8 ohm of each leg is the model's
@@ -7,7 +7,7 @@ xrp inp rcp vss sky130_fd_pr__res_high_po w=5.73 l=4.01 m=2
 xrn inn rcn vss sky130_fd_pr__res_high_po w=5.73 l=4.01 m=2
 
 * shunt bank, 0.42 pf unit
-* nfix = 9.69 brings n0 to 12 units with the gm1 input (0.15 pf) on rcp and rcn
+* nfix = 7.89 brings n0 to 9.9 units at tt with the gm1 input and wires (57 ff) on rcp and rcn
 xbank rcp rcn code0 code1 code2 code3 code4 code5 vss capbank6 wu={wu} lu={lu} nfix={nfix} wsw={wsw}
 
 .ends rcpole

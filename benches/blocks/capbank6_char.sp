@@ -1,7 +1,6 @@
-capbank6 characterisation at the typical corner
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+capbank6 characterisation, the banks of the input pole and of node a
 .include ../../design/capbank6.spice
-.temp 27
+.csparam supply={vdd}
 
 * ideal code drive
 vcode0 code0 0 0
@@ -12,36 +11,34 @@ vcode4 code4 0 0
 vcode5 code5 0 0
 
 * 0.42 pF unit
-vpa pa 0 dc 0.9 ac 1
-vna na 0 dc 0.9 ac -1
-xa pa na code0 code1 code2 code3 code4 code5 0 capbank6 wu=14.535 lu=14.535 nfix=9.69 wsw=12.5
+vpa pa 0 dc {vdd/2} ac 1
+vna na 0 dc {vdd/2} ac -1
+xa pa na code0 code1 code2 code3 code4 code5 0 capbank6 wu=14.535 lu=14.535 nfix=7.89 wsw=12.5
 
 * 0.235 pF unit
-vpb pb 0 dc 0.9 ac 1
-vnb nb 0 dc 0.9 ac -1
-xb pb nb code0 code1 code2 code3 code4 code5 0 capbank6 wu=10.835 lu=10.835 nfix=10 wsw=7
+vpb pb 0 dc {vdd/2} ac 1
+vnb nb 0 dc {vdd/2} ac -1
+xb pb nb code0 code1 code2 code3 code4 code5 0 capbank6 wu=10.835 lu=10.835 nfix=6.48 wsw=7
 
 .control
 set num_threads=1
-let unita = 420e-15
-let unitb = 235e-15
 let ca = vector(64)
 let cb = vector(64)
 
 * capacitance per side at 10 MHz, every code
 let k = 0
 while k < 64
-  let level = 1.8*(floor(k/1) - 2*floor(k/2))
+  let level = supply*(floor(k/1) - 2*floor(k/2))
   alter vcode0 dc = $&level
-  let level = 1.8*(floor(k/2) - 2*floor(k/4))
+  let level = supply*(floor(k/2) - 2*floor(k/4))
   alter vcode1 dc = $&level
-  let level = 1.8*(floor(k/4) - 2*floor(k/8))
+  let level = supply*(floor(k/4) - 2*floor(k/8))
   alter vcode2 dc = $&level
-  let level = 1.8*(floor(k/8) - 2*floor(k/16))
+  let level = supply*(floor(k/8) - 2*floor(k/16))
   alter vcode3 dc = $&level
-  let level = 1.8*(floor(k/16) - 2*floor(k/32))
+  let level = supply*(floor(k/16) - 2*floor(k/32))
   alter vcode4 dc = $&level
-  let level = 1.8*(floor(k/32) - 2*floor(k/64))
+  let level = supply*(floor(k/32) - 2*floor(k/64))
   alter vcode5 dc = $&level
   ac lin 1 10e6 10e6
   let const.ca[k] = imag(-i(vpa))/(2*pi*10e6)
@@ -61,10 +58,12 @@ foreach code 0 1 2 4 8 16 15 32 42 63
   echo u235_c{$code}_pf = $&value
 end
 
-* law and neighbour steps
+* law and neighbour steps, in the corner's own unit
+let unita = (ca[63] - ca[0])/63
+let unitb = (cb[63] - cb[0])/63
 let stepa = (ca[1,63] - ca[0,62])/unita
 let stepb = (cb[1,63] - cb[0,62])/unitb
-let value = (ca[63] - ca[0])/63*1e15
+let value = unita*1e15
 echo u420_unit_ff = $&value
 let value = ca[0]/unita
 echo u420_n0 = $&value
@@ -72,7 +71,7 @@ let value = vecmin(stepa)
 echo u420_step_min_units = $&value
 let value = vecmax(stepa)
 echo u420_step_max_units = $&value
-let value = (cb[63] - cb[0])/63*1e15
+let value = unitb*1e15
 echo u235_unit_ff = $&value
 let value = cb[0]/unitb
 echo u235_n0 = $&value
@@ -97,12 +96,12 @@ echo u235_msb_residue_pct = $&value
 
 * msb switch time constant at 100 MHz, code 63
 * the bottom plate over the top plate is j*w*tau/(1 + j*w*tau)
-alter vcode0 dc = 1.8
-alter vcode1 dc = 1.8
-alter vcode2 dc = 1.8
-alter vcode3 dc = 1.8
-alter vcode4 dc = 1.8
-alter vcode5 dc = 1.8
+alter vcode0 dc = $&supply
+alter vcode1 dc = $&supply
+alter vcode2 dc = $&supply
+alter vcode3 dc = $&supply
+alter vcode4 dc = $&supply
+alter vcode5 dc = $&supply
 ac lin 1 100e6 100e6
 let ratio = v(xa.bp5)/v(pa)
 let value = abs(ratio/(1 - ratio))/(2*pi*100e6)*1e12

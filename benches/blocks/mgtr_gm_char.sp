@@ -1,9 +1,7 @@
 mgtr_gm alone: gm, dc transfer, noise and current
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../design/bias_mirror.spice
 .include ../../design/cmfb_dda.spice
 .include ../../design/mgtr_gm.spice
-.param vdd=1.8
 
 vdd vdd 0 {vdd}
 ibias vdd ibias 50u
@@ -22,7 +20,7 @@ von outn_i vref 0
 rop outp outp_i 100 noisy=0
 ron outn outn_i 100 noisy=0
 
-xdut inp inn outp outn vctl vctl vbn vbp vcas vcm vdd 0 mgtr_gm
+xdut inp inn outp outn vctl vctl vbn vbp vcm vdd 0 mgtr_gm
 
 .control
 set num_threads=1

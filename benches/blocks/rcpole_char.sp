@@ -1,8 +1,7 @@
-rcpole characterisation at the typical corner
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+rcpole characterisation
 .include ../../design/capbank6.spice
 .include ../../design/rcpole.spice
-.temp 27
+.csparam supply={vdd}
 
 * ideal code drive
 vcode0 code0 0 0
@@ -13,8 +12,8 @@ vcode4 code4 0 0
 vcode5 code5 0 0
 
 * 50 ohm source per side
-vsp sp 0 dc 0.9 ac 0.5
-vsn sn 0 dc 0.9 ac -0.5
+vsp sp 0 dc {vdd/2} ac 0.5
+vsn sn 0 dc {vdd/2} ac -0.5
 rsp sp inp 50
 rsn sn inn 50
 
@@ -30,17 +29,17 @@ let reference = 0
 
 foreach code 0 15 63
   * code to bits
-  let level = 1.8*(floor($code/1) - 2*floor($code/2))
+  let level = supply*(floor($code/1) - 2*floor($code/2))
   alter vcode0 dc = $&level
-  let level = 1.8*(floor($code/2) - 2*floor($code/4))
+  let level = supply*(floor($code/2) - 2*floor($code/4))
   alter vcode1 dc = $&level
-  let level = 1.8*(floor($code/4) - 2*floor($code/8))
+  let level = supply*(floor($code/4) - 2*floor($code/8))
   alter vcode2 dc = $&level
-  let level = 1.8*(floor($code/8) - 2*floor($code/16))
+  let level = supply*(floor($code/8) - 2*floor($code/16))
   alter vcode3 dc = $&level
-  let level = 1.8*(floor($code/16) - 2*floor($code/32))
+  let level = supply*(floor($code/16) - 2*floor($code/32))
   alter vcode4 dc = $&level
-  let level = 1.8*(floor($code/32) - 2*floor($code/64))
+  let level = supply*(floor($code/32) - 2*floor($code/64))
   alter vcode5 dc = $&level
   ac dec 200 1e6 3e9
 

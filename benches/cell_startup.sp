@@ -1,0 +1,73 @@
+cell_startup: one transconductor connected as the damping cell, 10 us supply ramp from zero, settling of the output common mode and vct
+.include ../design/bias_mirror.spice
+.include ../design/cmfb_dda.spice
+.include ../design/mgtr_gm.spice
+
+vsup vdd 0 {vdd}
+ibias vdd ibias 50u
+xbias ibias vbn vbp vcas vcm vdd 0 bias_mirror
+xdut outn outp outp outn vctl vctl vbn vbp vcm vdd 0 mgtr_gm
+cloadp outp 0 1p
+cloadn outn 0 1p
+
+.param tramp=10u
+.param tzero={tramp*min(1.62, vdd)/vdd}
+.csparam tzero={tzero}
+.csparam tramp={tramp}
+
+.control
+* reference: the operating point at full supply
+op
+let idd_ma = -i(vsup)*1e3
+let vct = v(xdut.vct)
+print idd_ma vct
+let vcm_op = v(vcm)
+let vct_op = v(xdut.vct)
+set vcm_op = "$&vcm_op"
+set vct_op = "$&vct_op"
+set t0 = "$&tzero"
+let supply = @vsup[dc]
+set supply = "$&supply"
+let tstop = tramp + 4e-6
+set tstop = "$&tstop"
+let tfinal = tramp + 3.9e-6
+set tfinal = "$&tfinal"
+
+alter vsup pwl = [ 0 0 $&tramp $supply ]
+tran 2n $tstop 0 2n
+let cm = (v(outp) + v(outn))/2
+let ct = v(xdut.vct)
+meas tran cm_end find cm at=$tfinal
+meas tran vcm_end find v(vcm) at=$tfinal
+meas tran ct_end find ct at=$tfinal
+
+* a stable wrong state prints no figure: output away from vcm, or vct off
+let off_state = 0
+if abs(cm_end - vcm_end) > 0.05 or ct_end < 0.3
+  let off_state = 1
+end
+if abs(vcm_end - $vcm_op) > 0.01 or abs(ct_end - $vct_op) > 0.01
+  let off_state = 1
+end
+
+* settling: the last time each signal is more than 10 mv from its final value
+let dev = abs(cm - cm_end)
+meas tran ts_cm when dev=0.01 cross=last
+let dev = abs(ct - ct_end)
+meas tran ts_ct when dev=0.01 cross=last
+let settle = ts_cm
+if ts_ct > settle
+  let settle = ts_ct
+end
+let settle_us = (settle - $t0)*1e6
+if settle_us < 0
+  let settle_us = 0
+end
+
+if off_state > 0
+  echo "Error: the cell ends away from its operating point: output $&cm_end, vcm $&vcm_end, vct $&ct_end"
+else
+  echo "settle_us = $&settle_us"
+end
+.endc
+.end

@@ -74,6 +74,8 @@ sign-off; SIGNOFF OPEN means that everything that failed is on the pending list.
 | `make setup test` | installs the Python packages, then `signoff run` on each configuration in signoff/ and the pytest suite |
 | `make bench BENCH=twotone CORNER=ss_cold` | one bench at one corner while designing |
 | `make blocks` | the block characterisation decks at typical |
+| `make bank-im3` | node A's bank alone at node A's two-tone swing, at tt and ff_hot |
+| `make crossings` | the corner crossings, once outside CI (crossings/tracker_crossings.toml) |
 
 `make setup test` is the test command that CI runs.
 
@@ -89,10 +91,14 @@ sign-off; SIGNOFF OPEN means that everything that failed is on the pending list.
 | cmfb | each node's loop opened at its vfb-to-vctl route, double injection, codes 0 and 63 | pm_code0_deg pm_code63_deg |
 | startup | 10 µs supply ramp, codes 0 and 63 | settle_us p_mw |
 | offset | one mgtr_gm in unity feedback, 30 mismatch samples | vos_mv |
+| node_caps (no row) | capacitance per side of the pole node, node A and the output at codes 0 and 63, from the operating point | n0_pole n0_nodea n0_output, with c0_ and unit_ figures in fF |
+| capbank6_im3 (no row) | node A's bank alone, fed from 200 ohm per side, 45 and 50 MHz at 0.27 V per tone | im3_dbc msb_plate_min_v msb_plate_max_v |
 | technique (command) | a netlist copy with vct tied to vss, recoded to the original's cutoff, two-tone on both | im3_gain_db recode_err_pct |
 
 Sources are 50 ohm per side with the common mode copied from vcm, code pins are driven
 through 1 kohm, and each output is loaded with 1 pF. Every bench from an operating point
-prints the supply current and the four vct and voids its run if a self-biased branch sits
-at zero current. The Python in measure/ (coherent DFT, IM3, selectivity, the netlist copy
-with the secondary pair held off) needs numpy; its tests need pytest.
+prints the supply current, the four vct, both node common modes and the four main-pair tails,
+and voids its run if a self-biased branch sits at zero current, a node's common mode is more
+than 50 mV from vcm, or a tail's drain is below that of the bias mirror's reference device.
+The Python in measure/ (coherent DFT, IM3, selectivity, the netlist copy with the secondary
+pair held off) needs numpy; its tests need pytest.
