@@ -22,8 +22,8 @@ xct2 sst2 vct vss vss sky130_fd_pr__nfet_01v8 w=4.3 l=0.15 ad=0.62 as=0.62 pd=9.
 * so that the common-mode loop has the range to pull a node out of a low state
 xml1 outp vctl lp vdd sky130_fd_pr__pfet_01v8 w=4.94 l=1 ad=0.72 as=0.72 pd=10.46 ps=10.46 mult=84 m=84
 xml2 outn vctl ln vdd sky130_fd_pr__pfet_01v8 w=4.94 l=1 ad=0.72 as=0.72 pd=10.46 ps=10.46 mult=84 m=84
-xrlp vdd lp vss sky130_fd_pr__res_high_po w=5.73 l=0.5 mult=8 m=8
-xrln vdd ln vss sky130_fd_pr__res_high_po w=5.73 l=0.5 mult=8 m=8
+xrlp vdd lp vss sky130_fd_pr__res_high_po w=5.73 l=0.51 mult=8 m=8
+xrln vdd ln vss sky130_fd_pr__res_high_po w=5.73 l=0.51 mult=8 m=8
 
 * common-mode feedback; the dda's output current drives the load gates directly
 xcmfb outp outn vcm vfb vbn vdd vss cmfb_dda
@@ -53,11 +53,5 @@ xnsb vct vct vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 
 xsup nsu vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 mult=1 m=1
 xsus nsu vct vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
 xsu nsb nsu vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 mult=1 m=1
-
-* wire loads, estimated
-cwire_outp outp vss 30f
-cwire_outn outn vss 30f
-cwire_tail tail vss 10f
-cwire_vct vct vss 10f
 
 .ends mgtr_gm

@@ -1,4 +1,4 @@
-.subckt rcpole inp inn rcp rcn code0 code1 code2 code3 code4 code5 vss wu=14.535 lu=14.535 nfix=7.89 wsw=12.5
+.subckt rcpole inp inn rcp rcn code0 code1 code2 code3 code4 code5 vss wu=14.535 lu=14.535 nfix=8.34 wsw=12.5
 
 * series resistors, 150 ohm per side
 * two 300 ohm legs of the 5.73 um width in parallel, 58.8 ohm of each leg is the model's

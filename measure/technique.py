@@ -215,7 +215,10 @@ def main(argv=None):
         description="IM3 of the filter against a copy with the secondary pair held off, recoded "
         "to the same cutoff. Reads SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST.",
     )
-    parser.parse_args(argv)
+    global TRACKER
+    parser.add_argument("--tracker", default=str(TRACKER), help="top-level netlist (default: %(default)s)")
+    args = parser.parse_args(argv)
+    TRACKER = Path(args.tracker).resolve()
 
     try:
         names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
