@@ -9,69 +9,96 @@ DEVICES = {
     "xmt1": ("nfet_01v8_lvt", 5.18, 0.31, 6, "outn", "inp", "sp"),
     "xmt2": ("nfet_01v8_lvt", 5.18, 0.31, 6, "outp", "inn", "sn"),
     "xmtail": ("nfet_01v8", 5, 0.5, 64, "tail", "vtg", "vss"),
-    "xst1": ("nfet_01v8_lvt", 4.79, 0.45, 5, "outn", "inp", "sst1"),
-    "xst2": ("nfet_01v8_lvt", 4.79, 0.45, 5, "outp", "inn", "sst2"),
-    "xct1": ("nfet_01v8", 5.35, 0.3, 2, "sst1", "vct", "vss"),
-    "xct2": ("nfet_01v8", 5.35, 0.3, 2, "sst2", "vct", "vss"),
-    "xml1": ("pfet_01v8", 4.94, 1, 100, "outp", "vctl", "lp"),
-    "xml2": ("pfet_01v8", 4.94, 1, 100, "outn", "vctl", "ln"),
-    "xsr": ("nfet_01v8_lvt", 1.5, 0.45, 1, "dr", "icm", "ssr"),
-    "xcr": ("nfet_01v8", 0.67, 0.3, 1, "ssr", "vct", "vss"),
-    "xpsr": ("pfet_01v8", 5, 0.5, 1, "dr", "vbp", "vdd"),
-    "xpfv": ("pfet_01v8", 2, 0.5, 1, "vss", "dr", "vct"),
-    "xpiv": ("pfet_01v8", 4, 0.5, 1, "vct", "vbp", "vdd"),
+    "xst1": ("nfet_01v8_lvt", 4.3, 0.45, 4, "outn", "inp", "sst1"),
+    "xst2": ("nfet_01v8_lvt", 4.3, 0.45, 4, "outp", "inn", "sst2"),
+    "xct1": ("nfet_01v8", 4.3, 0.15, 16, "sst1", "vct", "vss"),
+    "xct2": ("nfet_01v8", 4.3, 0.15, 16, "sst2", "vct", "vss"),
+    "xml1": ("pfet_01v8", 4.94, 1, 84, "outp", "vctl", "lp"),
+    "xml2": ("pfet_01v8", 4.94, 1, 84, "outn", "vctl", "ln"),
     "xmr": ("nfet_01v8_lvt", 1.94, 0.31, 1, "vtg", "icm", "smr"),
     "xtr": ("nfet_01v8", 5, 0.5, 2, "tr", "vtg", "vss"),
     "xpmr": ("pfet_01v8", 4.9, 0.5, 1, "vtg", "vbp", "vdd"),
-    "xcmfb.xm1": ("nfet_01v8_lvt", 4, 0.5, 1, "vdd", "outp", "sa1"),
-    "xcmfb.xm2": ("nfet_01v8_lvt", 4, 0.5, 1, "vfb", "vcm", "sa2"),
-    "xcmfb.xm3": ("nfet_01v8_lvt", 4, 0.5, 1, "vdd", "outn", "sb1"),
-    "xcmfb.xm4": ("nfet_01v8_lvt", 4, 0.5, 1, "vfb", "vcm", "sb2"),
-    "xcmfb.xmt1": ("nfet_01v8", 1.5, 0.5, 2, "sa1", "vbn", "vss"),
-    "xcmfb.xmt2": ("nfet_01v8", 1.5, 0.5, 2, "sa2", "vbn", "vss"),
-    "xcmfb.xmt3": ("nfet_01v8", 1.5, 0.5, 2, "sb1", "vbn", "vss"),
-    "xcmfb.xmt4": ("nfet_01v8", 1.5, 0.5, 2, "sb2", "vbn", "vss"),
-    "xcmfb.xmd": ("pfet_01v8", 4.94, 1, 4, "vfb", "vfb", "ld"),
+    "xsr": ("nfet_01v8_lvt", 1.08, 0.45, 1, "nsb", "icm", "ssr"),
+    "xcr": ("nfet_01v8", 4.3, 0.15, 1, "ssr", "vct", "vss"),
+    "xpsb1": ("pfet_01v8", 4, 0.5, 2, "nsb", "nsb", "vdd"),
+    "xpsb2": ("pfet_01v8", 4, 0.5, 1, "vct", "nsb", "vdd"),
+    "xnsb": ("nfet_01v8", 0.42, 2, 1, "vct", "vct", "vss"),
+    "xsup": ("pfet_01v8", 0.42, 8, 1, "nsu", "vss", "vdd"),
+    "xsus": ("nfet_01v8", 1, 0.15, 1, "nsu", "vct", "vss"),
+    "xsu": ("nfet_01v8", 0.42, 1, 1, "nsb", "nsu", "vss"),
+    "xcmfb.xm1": ("nfet_01v8_lvt", 4, 1, 1, "d1", "ocm", "s1"),
+    "xcmfb.xm2": ("nfet_01v8_lvt", 4, 1, 1, "d2", "vcm", "s1"),
+    "xcmfb.xmt1": ("nfet_01v8", 1.6, 0.5, 1, "s1", "vbn", "vss"),
+    "xcmfb.xp1": ("pfet_01v8", 1, 1, 32, "d1", "d1", "vdd"),
+    "xcmfb.xp2": ("pfet_01v8", 1, 1, 32, "d2", "d2", "vdd"),
+    "xcmfb.xp2n": ("pfet_01v8", 1, 1, 32, "nr", "d2", "vdd"),
+    "xcmfb.xnr": ("nfet_01v8_lvt", 1, 1, 32, "nr", "nr", "vss"),
+    "xcmfb.xp1n": ("pfet_01v8", 1, 1, 8, "ns", "d1", "vdd"),
+    "xcmfb.xns": ("nfet_01v8_lvt", 1, 1, 8, "ns", "ns", "vss"),
+    "xcmfb.xp1o": ("pfet_01v8", 1, 1, 8, "vfb", "d1", "vdd"),
+    "xcmfb.xnro": ("nfet_01v8_lvt", 1, 1, 8, "vfb", "nr", "vss"),
+    "xcmfb.xp2w": ("pfet_01v8", 1, 1, 1, "w", "d2", "vdd"),
+    "xcmfb.xnsw": ("nfet_01v8_lvt", 1, 1, 1, "w", "ns", "vss"),
+    "xcmfb.xm3": ("pfet_01v8", 2, 1, 16, "vfb", "w", "s3"),
+    "xcmfb.xnrx": ("nfet_01v8_lvt", 1, 1, 16, "vfb", "nr", "vss"),
+    "xcmfb.xnsx": ("nfet_01v8_lvt", 1, 1, 16, "vfb", "ns", "vss"),
 }
 
 # res_high_po (um): w, l, in parallel, lower end, upper end
 RESISTORS = {
     "xrdp": (2.85, 1.59, 1, "tail", "sp"),
     "xrdn": (2.85, 1.59, 1, "tail", "sn"),
-    "xrlp": (5.73, 0.5, 8, "lp", "vdd"),
-    "xrln": (5.73, 0.5, 8, "ln", "vdd"),
+    "xrlp": (5.73, 0.51, 8, "lp", "vdd"),
+    "xrln": (5.73, 0.51, 8, "ln", "vdd"),
     "xri1": (0.35, 20, 1, "inp", "icm"),
     "xri2": (0.35, 20, 1, "inn", "icm"),
     "xrr": (0.35, 4.3, 1, "smr", "tr"),
-    "xcmfb.xrdega": (0.35, 1, 1, "sa1", "sa2"),
-    "xcmfb.xrdegb": (0.35, 1, 1, "sb1", "sb2"),
-    "xcmfb.xrld": (5.73, 0.5, 2, "ld", "vdd"),
+    "xcmfb.xrsp": (0.35, 50, 1, "outp", "ocm"),
+    "xcmfb.xrsn": (0.35, 50, 1, "outn", "ocm"),
+    "xcmfb.xr3": (0.35, 8, 1, "vdd", "s3"),
+}
+
+# sky130_fd_pr__cap_mim_m3_1 (um): w, l, in parallel, top plate, bottom plate
+CAPACITORS = {
+    "xcmfb.xcwn": (16, 16, 1, "w", "vss"),
+    "xcmfb.xcwp": (16, 16, 1, "w", "vdd"),
 }
 
 # floorplan, bottom row first, units from left to right
 # a device's fingers (a resistor's parallel strips) are shared out over its units in
 # order, as evenly as they go; "~name" is a dummy against a unit of name
 # a row whose names read the same both ways is drawn mirrored about its middle
+# the capacitors stand in one row above all of these
+DDA_NFET = ["xcmfb.xnrx", "xcmfb.xnr", "xcmfb.xnro", "xcmfb.xns", "xcmfb.xnsx"]
+LOADS = ["~xml1", "xml1", "xml2", "xml2", "xml1", "~xml1"]
+LOADS_SWAPPED = ["~xml2", "xml2", "xml1", "xml1", "xml2", "~xml2"]
 ROWS = [
-    ("nfet", ["xmr", "xcmfb.xmt1", "xcmfb.xmt3", "~xcmfb.xm1", "xcmfb.xm1", "xcmfb.xm3",
-              "xcmfb.xm4", "xcmfb.xm2", "~xcmfb.xm2", "xcmfb.xmt4", "xcmfb.xmt2", "xsr", "xcr"]),
-    ("res", ["xcmfb.xrdega", "xri1", "~xrdp", "xrdp", "xrdn", "~xrdn", "xri2",
-             "xcmfb.xrdegb", "xrr"]),
+    ("nfet", DDA_NFET + DDA_NFET[::-1]),
+    ("nfet", DDA_NFET + ["xcmfb.xnsw"] + DDA_NFET[::-1]),
+    ("nfet", ["xsu", "xnsb", "xsus", "xcr", "xsr", "xmr", "~xcmfb.xm1", "xcmfb.xm1",
+              "xcmfb.xm2", "~xcmfb.xm2", "xcmfb.xmt1"]),
+    ("res", ["xcmfb.xrsp", "xri1", "~xrdp", "xrdp", "xrdn", "~xrdn", "xri2", "xcmfb.xrsn",
+             "xrr", "xcmfb.xr3"]),
     ("nfet", ["xmtail", "~xmt1", "xmt1", "xmt2", "xmt2", "xmt1", "~xmt1", "xmtail"]),
     ("nfet", ["xtr", "xmtail", "xct1", "xst1", "xst2", "xct2", "xct2", "xst2", "xst1", "xct1",
               "xmtail", "xtr"]),
-    ("pfet", ["~xml1", "xml1", "xml2", "xml2", "xml1", "~xml1"]),
-    ("pfet", ["~xml2", "xml2", "xml1", "xml1", "xml2", "~xml2"]),
-    ("pfet", ["~xml1", "xml1", "xml2", "xml2", "xml1", "~xml1"]),
-    ("pfet", ["~xml2", "xml2", "xml1", "xml1", "xml2", "~xml2"]),
-    ("pfet", ["~xml1", "xml1", "xml2", "xml2", "xml1", "~xml1"]),
-    ("pfet", ["xpmr", "xpsr", "xpfv", "xcmfb.xmd", "xpiv"]),
-    ("res", ["xrlp", "xrln", "xrln", "xrlp", "xcmfb.xrld", "xrlp", "xrln", "xrln", "xrlp"]),
-    ("res", ["xrlp", "xrln", "xrln", "xrlp", "xcmfb.xrld", "xrlp", "xrln", "xrln", "xrlp"]),
+    ("pfet", LOADS),
+    ("pfet", LOADS_SWAPPED),
+    ("pfet", LOADS),
+    ("pfet", LOADS_SWAPPED),
+    ("pfet", ["xsup", "xpmr", "xpsb1", "xpsb2", "xcmfb.xm3"]),
+    ("pfet", ["xcmfb.xp2n", "xcmfb.xp1", "xcmfb.xp2", "xcmfb.xp1o", "xcmfb.xp2w", "xcmfb.xp1o",
+              "xcmfb.xp2", "xcmfb.xp1", "xcmfb.xp2n"]),
+    ("pfet", ["xcmfb.xp2n", "xcmfb.xp2", "xcmfb.xp1", "xcmfb.xp1n", "xcmfb.xp1n", "xcmfb.xp1",
+              "xcmfb.xp2", "xcmfb.xp2n"]),
+    ("pfet", ["xcmfb.xp2n", "xcmfb.xp1", "xcmfb.xp2", "xcmfb.xp1o", "xcmfb.xp1n", "xcmfb.xp1n",
+              "xcmfb.xp1o", "xcmfb.xp2", "xcmfb.xp1", "xcmfb.xp2n"]),
+    ("res", ["xrlp", "xrln", "xrln", "xrlp", "xrlp", "xrln", "xrln", "xrlp"]),
+    ("res", ["xrln", "xrlp", "xrlp", "xrln", "xrln", "xrlp", "xrlp", "xrln"]),
 ]
 
 PORTS = ["inp", "inn", "outp", "outn", "vctl", "vfb", "vbn", "vbp", "vcm", "vdd", "vss"]
-PROBED = ["vct", "tail"]
+PROBED = ["vct", "tail", "sp", "sn", "smr", "vtg"]
 WIDE = {"vdd": 1.0, "vss": 1.0, "tail": 0.6, "outp": 0.6, "outn": 0.6, "sp": 0.6, "sn": 0.6,
         "lp": 0.6, "ln": 0.6}
 
@@ -80,7 +107,8 @@ LAYERS = {
     "licon": (66, 44), "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20),
     "lvtn": (125, 44), "li": (67, 20), "mcon": (67, 44), "m1": (68, 20),
     "via": (68, 44), "m2": (69, 20), "via2": (69, 44), "m3": (70, 20),
-    "m3_text": (70, 5), "polyres": (66, 13), "rpm": (86, 20),
+    "m3_text": (70, 5), "polyres": (66, 13), "rpm": (86, 20), "via3": (70, 44),
+    "m4": (71, 20), "capm": (89, 44),
 }
 
 # rules and pitches (nm)
@@ -118,6 +146,15 @@ RES_LONGEST = 5000
 RES_SHORTEST = 510
 LENGTHENED = set()
 WIDEST_STRAP = 2900
+CHANNEL_GAP = 600
+CAP_ENCLOSURE = 200
+CAP_SPACE = 2000
+CAP_CLEARANCE = 1400
+CAP_CUT = 200
+CAP_CUT_SPACE = 800
+CAP_CUT_MARGIN = 300
+LANDING = 600
+LANDING_RISE = 700
 
 
 def nm(value):
@@ -432,6 +469,27 @@ def build(path):
         if row.kind == "res":
             canvas.box("rpm", left, bottom, left + row.right, top)
 
+    # capacitors in a row of their own, over a channel with one track for each of their nets
+    channel, plates = {}, []
+    if CAPACITORS:
+        edge = y + CHANNEL_GAP
+        for net in sorted({net for entry in CAPACITORS.values() for net in entry[3:]}):
+            channel[net] = (edge, edge + track_width(net))
+            edge += track_width(net) + TRACK_SPACE
+        # magic keeps every metal 3 but a plate's own 1.34 um from the capm
+        highest = max([edge - TRACK_SPACE + 100]
+                      + [channel[entry[3]][1] + LANDING_RISE for entry in CAPACITORS.values()])
+        bottom = highest + CAP_CLEARANCE
+        units = [(nm(w), nm(l), top, lower) for w, l, count, top, lower in CAPACITORS.values()
+                 for _ in range(count)]
+        x = snap((width - sum(unit[0] for unit in units) - CAP_SPACE * (len(units) - 1)) / 2)
+        for w, l, top, lower in units:
+            plates.append((x, bottom, x + w, bottom + l, top, lower))
+            x += w + CAP_SPACE
+        for net, (y0, y1) in channel.items():
+            lanes.setdefault(net, []).append((plates[0][0] - CAP_ENCLOSURE,
+                                              plates[-1][2] + CAP_ENCLOSURE, y0, y1))
+
     # metal 3 trunks over the rows join each net's tracks and carry the labels
     trunked = sorted(net for net in lanes if len(lanes[net]) > 1 or net in PORTS + PROBED)
     trunked += [net for net in PORTS if net not in lanes]
@@ -466,6 +524,10 @@ def build(path):
             canvas.cuts("via2", x0 + 65, y0 + 40, x1 - 65, y1 - 40, 200, 200)
         if net in PORTS + PROBED:
             canvas.text("m3_text", net, (x0 + x1) // 2, (low + high) // 2)
+
+    taken = [places[net] for net in channel]
+    for plate in plates:
+        draw_capacitor(canvas, plate, channel, taken)
 
     os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
     canvas.layout.write(path)
@@ -544,6 +606,47 @@ def draw_row(canvas, row, left, origin, tracks, lanes):
         lanes.setdefault(net, []).append((min(piece[0] for piece in pieces) - 100,
                                           max(piece[1] for piece in pieces) + 100,
                                           origin + y0, origin + y1))
+
+
+def free_spot(x0, x1, size, taken):
+    """Left edge of a metal 3 column of the given size in x0..x1, clear of the taken ones."""
+    x = x0
+    while x + size <= x1:
+        clash = [right for left, right in taken
+                 if left - TRACK_SPACE < x + size and x < right + TRACK_SPACE]
+        if not clash:
+            taken.append((x, x + size))
+            return x
+        x = max(clash) + TRACK_SPACE
+    sys.exit("no room for a capacitor's metal 3 column over the channel")
+
+
+def draw_capacitor(canvas, plate, channel, taken):
+    """One MIM unit: capm on a metal 3 bottom plate, via3 to metal 4 over it, both taken
+    down into the channel to their tracks."""
+    x0, y0, x1, y1, top, lower = plate
+    canvas.box("capm", x0, y0, x1, y1)
+    canvas.box("m3", x0 - CAP_ENCLOSURE, y0 - CAP_ENCLOSURE, x1 + CAP_ENCLOSURE,
+               y1 + CAP_ENCLOSURE)
+    canvas.cuts("via3", x0 + CAP_CUT_MARGIN, y0 + CAP_CUT_MARGIN, x1 - CAP_CUT_MARGIN,
+                y1 - CAP_CUT_MARGIN, CAP_CUT, CAP_CUT_SPACE)
+    canvas.box("m4", x0 + 100, y0 + 100, x1 - 100, y1 - 100)
+
+    # bottom plate: a metal 3 tab down to its track
+    size = max(TRUNK, track_width(lower))
+    t0, t1 = channel[lower]
+    x = free_spot(x0, x1, size, taken)
+    canvas.box("m3", x, t0 - 100, x + size, y0 - CAP_ENCLOSURE + 100)
+    canvas.cuts("via2", x + 65, t0 + 40, x + size - 65, t1 - 40, 200, 200)
+
+    # top plate: metal 4 down to a landing on its track
+    t0, t1 = channel[top]
+    x = free_spot(x0, x1, LANDING, taken)
+    middle = x + LANDING // 2
+    canvas.box("m3", x, t0 - 100, x + LANDING, t1 + LANDING_RISE)
+    canvas.cuts("via2", x + 65, t0 + 40, x + LANDING - 65, t1 - 40, 200, 200)
+    canvas.box("via3", middle - 100, t1 + 400, middle + 100, t1 + 600)
+    canvas.box("m4", x, t1 + 300, x + LANDING, y0 + 1000)
 
 
 def contact_column(canvas, x, origin, width, wired):

@@ -2,30 +2,34 @@
 
 One mgtr_gm is drawn flat with its cmfb_dda and its self-bias branch, from SKY130 layers, by
 `layout/mgtr_gm.py` (klayout.db). `make gds` writes `build/gds/mgtr_gm.gds`, which is never
-committed, and `make plot` renders the picture below from it. The cell is 57.7 um wide and
-102.3 um tall (5898 um²).
+committed, and `make plot` renders the picture below from it. The cell is 62.8 um wide and
+147.5 um tall (9266 um²).
 
 ![mgtr_gm layout](mgtr_gm_layout.png)
 
 ## Floorplan
 
-The devices stand in twelve rows, each of one kind, centred on one vertical axis. Rows are
-listed from the bottom up.
+The devices stand in sixteen rows, each of one kind, centred on one vertical axis, with the two
+MIM capacitors in a row of their own above them. Rows are listed from the bottom up.
 
 | row | kind | devices | arrangement |
 |---|---|---|---|
-| 1 | nfet | DDA sense pairs xm1 to xm4 (lvt) and their tails xmt1 to xmt4, replicas xmr, xsr and xcr | sense pairs interdigitated as xm1 xm3 xm4 xm2 between dummies, the tails of each pair on opposite sides |
-| 2 | res | DDA degeneration xrdega and xrdegb, input common-mode resistors xri1 and xri2, main-pair degeneration xrdp and xrdn, xrr | xrdp and xrdn side by side between two dummies, xri1 and xri2 on either side of them |
-| 3 | nfet | main pair xmt1 and xmt2 (lvt), half of the tail xmtail | ABBA between dummies, a quarter of the tail on each side |
-| 4 | nfet | secondary pair xst1 and xst2 (lvt) with the control transistors xct1 and xct2, the other half of the tail, tail replica xtr | the halves (xst1 with xct1, xst2 with xct2) as A B B A, a quarter of the tail and one xtr finger on each side |
-| 5 to 9 | pfet | loads xml1 and xml2 | ABBA and BAAB in turn, dummies at the row ends |
-| 10 | pfet | xpmr, xpsr, xpfv, DDA output diode xmd, xpiv | |
-| 11, 12 | res | load degeneration xrlp and xrln, DDA diode degeneration xrld | xrlp xrln xrln xrlp on each side of xrld |
+| 1, 2 | nfet | DDA mirror nfets xnr, xnro, xnrx, xns, xnsx and xnsw (lvt, 1 x 1 um units) | xnrx xnr xnro xns xnsx, mirrored about the middle, with xnsw in the middle of row 2 |
+| 3 | nfet | start-up xsu and xsus, xnsb, self-bias replicas xcr and xsr, servo replica xmr, DDA sense pair xm1 and xm2 (lvt) with its tail xmt1 | xm1 and xm2 share their source between two dummies, xmt1 beside them |
+| 4 | res | DDA sense resistors xrsp and xrsn, input common-mode resistors xri1 and xri2, main-pair degeneration xrdp and xrdn, xrr, xr3 | xrdp and xrdn side by side between two dummies, then xri1 and xri2, then xrsp and xrsn on either side |
+| 5 | nfet | main pair xmt1 and xmt2 (lvt), a quarter of the tail xmtail on each side | ABBA between dummies |
+| 6 | nfet | secondary pair xst1 and xst2 (lvt) with the control transistors xct1 and xct2, a quarter of the tail and one xtr finger on each side | the halves (xst1 with xct1, xst2 with xct2) as A B B A |
+| 7 to 10 | pfet | loads xml1 and xml2 | ABBA and BAAB in turn, dummies at the row ends |
+| 11 | pfet | xsup, xpmr, xpsb1, xpsb2, DDA second-stage pfet xm3 | |
+| 12 to 14 | pfet | DDA mirror pfets xp1, xp2, xp2n, xp1n, xp1o and xp2w (1 x 1 um units) | xp1 and xp2 side by side in every row with the same finger count, each row mirrored about its middle |
+| 15, 16 | res | load degeneration xrlp and xrln | ABBAABBA and BAABBAAB |
+| 17 | MIM | DDA integrating capacitors xcwn and xcwp | side by side, 2 um apart |
 
 Every finger has the width and length that the schematic gives, and the finger count is the
-schematic's m. A transistor dummy has the net beside it on its source, drain and gate (the gate
-is tied to the outer diffusion in li), so it is off and LVS drops it as a shorted device. The
-two resistor dummies have both ends on tail.
+schematic's m. The DDA sense transistors have one finger each, so they are interdigitated as a
+single A B pair on a shared source. A transistor dummy has the net beside it on its source,
+drain and gate (the gate is tied to the outer diffusion in li), so it is off and LVS drops it
+as a shorted device. The two resistor dummies have both ends on tail.
 
 ## Wiring
 
@@ -42,48 +46,61 @@ have 1 um tracks, and tail, sp, sn, lp, ln, outp and outn 0.6 um tracks. Each tr
 has a body tap strip under its diffusion, strapped at both ends, and the pfet rows share one
 n-well.
 
+Each capacitor has a metal 3 bottom plate 0.2 um around its capm and a via3 array on a 1 um
+pitch to a metal 4 top plate. A channel under the capacitors holds one metal 2 track for each
+of their nets (vdd, vss and w), which the trunks reach. The bottom plate comes down to its
+track as a metal 3 tab, and the top plate as a metal 4 strip onto a metal 3 landing. Every
+other piece of metal 3 is kept 1.4 um from capm, because Magic asks 1.34 um between capm and
+unrelated metal 3, and nothing is drawn under the capacitors.
+
 The labels are text on metal 3 (70/5), on the trunks.
 
 | label | net |
 |---|---|
 | inp, inn, outp, outn, vctl, vfb, vbn, vbp, vcm, vdd, vss | the ports of mgtr_gm |
 | vct | control gate of the secondary pair |
+| vtg | tail gate, set by the main-pair servo |
 | tail | common end of the main pair's degeneration resistors |
+| sp, sn | sources of the main pair |
+| smr | source of the servo replica xmr |
+
+The filter's operating-point check reads vct, sp, sn, smr and vtg of the extracted core, so
+these labels must stay.
 
 ## Redrawing after a change
 
 `DEVICES` holds every transistor of the two schematics with its finger width and length, its
 finger count and its drain, gate and source. `RESISTORS` holds every res_high_po with w, l,
-the count in parallel and its two ends. A change of size or finger count is made in these two
-tables alone.
+the count in parallel and its two ends. `CAPACITORS` holds every cap_mim_m3_1 with w, l, the
+count in parallel, its top plate and its bottom plate. DDA devices carry the prefix `xcmfb.`.
+A change of size or finger count is made in these tables alone.
 
 `ROWS` lists the units of each row from left to right. A device's fingers are shared out over
 its units in order, as evenly as they go, the first units taking one more where the count does
 not divide. A row whose names read the same both ways is drawn as two mirrored halves, and an
-odd unit is turned so that it shares a diffusion with its neighbour. An odd finger count on a
-mirrored pair (now xst1 and xst2, five fingers each, drawn as three and two) leaves the two
-halves a fraction of a finger pitch off a common centroid. `ROWS` changes only when a device
-is added, removed or moved, or when the loads need another number of rows (a load row holds
-about 40 fingers at the present width).
+odd unit is turned so that it shares a diffusion with its neighbour. `ROWS` changes only when
+a device is added, removed or moved, or when the loads need another number of rows (a load
+row holds about 44 fingers at the present width). The capacitors need no entry in `ROWS`.
 
 A resistor longer than 5 um is folded into equal strips in series, joined in li at
-alternate ends (xri1 and xri2 are four strips of 5 um). Magic needs a res_high_po body of at
-least 0.35 um between the contact regions, which is 0.51 um of drawn length, so a shorter
-resistor is drawn at 0.51 um and the script prints its name. LVS compares resistor lengths
-within 1 %, so the schematic must give such a resistor l = 0.51 um.
+alternate ends (xri1 and xri2 are four strips of 5 um, xrsp and xrsn ten). Magic needs a
+res_high_po body of at least 0.35 um between the contact regions, which is 0.51 um of drawn
+length, so a shorter resistor is drawn at 0.51 um and the script prints its name. LVS compares
+resistor lengths within 1 %, so the schematic must give such a resistor l = 0.51 um.
 
 The script stops when a device of the tables is missing from `ROWS`, when `ROWS` names a
-device that the tables do not hold, when a device has fewer fingers than units, or when a
-dummy does not stand against its own device. It prints the cell's size.
+device that the tables do not hold, when a device has fewer fingers than units, when a dummy
+does not stand against its own device, or when a capacitor finds no room for its metal 3
+columns over the channel. It prints the cell's size.
 
 ## Checks
 
 `signoff run signoff/mgtr_gm.toml` judges the cell (kind analog). DRC runs Magic's full rules
 and the kit's KLayout deck, netgen matches the extracted netlist to `design/mgtr_gm.spice` and
 `design/cmfb_dda.spice`, and Magic extracts wiring capacitance only. cmfb_dda is listed with an
-empty layout, because the LVS of mgtr_gm takes its subcircuit from that schematic. The
-schematics' wire-load estimates (the cwire capacitors) fail LVS as ideal elements and must
-leave once the cell is drawn.
+empty layout, because the LVS of mgtr_gm takes its subcircuit from that schematic.
+
+DRC was clean, LVS matched 48 devices and 11 ports, and 1595 fF of wiring were extracted.
 
 The start-up bench (`benches/cell_startup.sp`) ramps the supply from zero to its corner value in
 10 us with one drawn cell, connected as the damping cell and loaded with 1 pF per side, and a
@@ -93,11 +110,11 @@ settled by then. It prints no figure when the run ends with the output common mo
 50 mV from vcm, vct below 0.3 V, or vcm or vct more than 10 mV from the operating point at full
 supply. The offset bench is the one that the filter's configuration also runs.
 
-The layout was checked against the schematics less their cwire capacitors and with xrlp, xrln
-and xrld at l = 0.51 um. DRC was clean, LVS matched 36 devices and 11 ports, and 1144 fF of
-wiring were extracted.
-
 | row | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| startup, settle_us (at most 2 us) | 0.89 | 0 | 1.68 |
-| offset, 3 sigma about the mean over 30 samples (reported) | -6.95 to 7.15 mV | | |
+| startup, settle_us (at most 2 us), extracted | 1.27 | 0.54 | 2.10 |
+| startup, settle_us, schematic | 1.23 | 0.42 | 2.05 |
+| offset, 3 sigma about the mean over 30 samples (reported) | -6.86 to 7.31 mV | | |
+
+The start-up row is missed at ff_hot by the schematic as well, so the miss is the circuit's
+and the wiring adds about 0.05 us to it.
