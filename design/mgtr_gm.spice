@@ -18,12 +18,13 @@ xst2 outp inn sst2 vss sky130_fd_pr__nfet_01v8_lvt w=4.3 l=0.45 ad=0.62 as=0.62 
 xct1 sst1 vct vss vss sky130_fd_pr__nfet_01v8 w=4.3 l=0.15 ad=0.62 as=0.62 pd=9.18 ps=9.18 mult=16 m=16
 xct2 sst2 vct vss vss sky130_fd_pr__nfet_01v8 w=4.3 l=0.15 ad=0.62 as=0.62 pd=9.18 ps=9.18 mult=16 m=16
 
-* loads, vdsat near 0.3 v keeps their gm low; all of them on vctl,
-* so that the common-mode loop has the range to pull a node out of a low state
+* loads, all on vctl so that the common-mode loop has the range to pull a node out of
+* a low state; 34 ohm of degeneration takes 40 % off their noise and leaves 0.35 v
+* across them at the output peak at ss_cold
 xml1 outp vctl lp vdd sky130_fd_pr__pfet_01v8 w=4.94 l=1 ad=0.72 as=0.72 pd=10.46 ps=10.46 mult=84 m=84
 xml2 outn vctl ln vdd sky130_fd_pr__pfet_01v8 w=4.94 l=1 ad=0.72 as=0.72 pd=10.46 ps=10.46 mult=84 m=84
-xrlp vdd lp vss sky130_fd_pr__res_high_po w=5.73 l=0.51 mult=8 m=8
-xrln vdd ln vss sky130_fd_pr__res_high_po w=5.73 l=0.51 mult=8 m=8
+xrlp vdd lp vss sky130_fd_pr__res_high_po w=5.73 l=0.51 mult=3 m=3
+xrln vdd ln vss sky130_fd_pr__res_high_po w=5.73 l=0.51 mult=3 m=3
 
 * common-mode feedback; the dda's output current drives the load gates directly
 xcmfb outp outn vcm vfb vbn vdd vss cmfb_dda

@@ -35,13 +35,13 @@ DEVICES = {
     "xcmfb.xnr": ("nfet_01v8_lvt", 1, 1, 32, "nr", "nr", "vss"),
     "xcmfb.xp1n": ("pfet_01v8", 1, 1, 8, "ns", "d1", "vdd"),
     "xcmfb.xns": ("nfet_01v8_lvt", 1, 1, 8, "ns", "ns", "vss"),
-    "xcmfb.xp1o": ("pfet_01v8", 1, 1, 8, "vfb", "d1", "vdd"),
-    "xcmfb.xnro": ("nfet_01v8_lvt", 1, 1, 8, "vfb", "nr", "vss"),
+    "xcmfb.xp1o": ("pfet_01v8", 1, 1, 16, "vfb", "d1", "vdd"),
+    "xcmfb.xnro": ("nfet_01v8_lvt", 1, 1, 16, "vfb", "nr", "vss"),
     "xcmfb.xp2w": ("pfet_01v8", 1, 1, 1, "w", "d2", "vdd"),
     "xcmfb.xnsw": ("nfet_01v8_lvt", 1, 1, 1, "w", "ns", "vss"),
     "xcmfb.xm3": ("pfet_01v8", 2, 1, 16, "vfb", "w", "s3"),
-    "xcmfb.xnrx": ("nfet_01v8_lvt", 1, 1, 16, "vfb", "nr", "vss"),
-    "xcmfb.xnsx": ("nfet_01v8_lvt", 1, 1, 16, "vfb", "ns", "vss"),
+    "xcmfb.xnrx": ("nfet_01v8_lvt", 1, 1, 8, "vfb", "nr", "vss"),
+    "xcmfb.xnsx": ("nfet_01v8_lvt", 1, 1, 8, "vfb", "ns", "vss"),
 }
 
 # res_high_po (um): w, l, in parallel, lower end, upper end
@@ -55,13 +55,12 @@ RESISTORS = {
     "xrr": (0.35, 4.3, 1, "smr", "tr"),
     "xcmfb.xrsp": (0.35, 50, 1, "outp", "ocm"),
     "xcmfb.xrsn": (0.35, 50, 1, "outn", "ocm"),
-    "xcmfb.xr3": (0.35, 8, 1, "vdd", "s3"),
+    "xcmfb.xr3": (0.35, 34, 1, "vdd", "s3"),
 }
 
 # sky130_fd_pr__cap_mim_m3_1 (um): w, l, in parallel, top plate, bottom plate
 CAPACITORS = {
-    "xcmfb.xcwn": (16, 16, 1, "w", "vss"),
-    "xcmfb.xcwp": (16, 16, 1, "w", "vdd"),
+    "xcmfb.xcw": (13.8, 13.8, 1, "w", "vdd"),
 }
 
 # floorplan, bottom row first, units from left to right

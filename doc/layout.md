@@ -3,14 +3,14 @@
 One mgtr_gm is drawn flat with its cmfb_dda and its self-bias branch, from SKY130 layers, by
 `layout/mgtr_gm.py` (klayout.db). `make gds` writes `build/gds/mgtr_gm.gds`, which is never
 committed, and `make plot` renders the picture below from it. The cell is 62.8 um wide and
-147.5 um tall (9266 um²).
+144.0 um tall (9042 um²).
 
 ![mgtr_gm layout](mgtr_gm_layout.png)
 
 ## Floorplan
 
-The devices stand in sixteen rows, each of one kind, centred on one vertical axis, with the two
-MIM capacitors in a row of their own above them. Rows are listed from the bottom up.
+The devices stand in sixteen rows, each of one kind, centred on one vertical axis, with the MIM
+capacitor in a row of its own above them. Rows are listed from the bottom up.
 
 | row | kind | devices | arrangement |
 |---|---|---|---|
@@ -23,7 +23,7 @@ MIM capacitors in a row of their own above them. Rows are listed from the bottom
 | 11 | pfet | xsup, xpmr, xpsb1, xpsb2, DDA second-stage pfet xm3 | |
 | 12 to 14 | pfet | DDA mirror pfets xp1, xp2, xp2n, xp1n, xp1o and xp2w (1 x 1 um units) | xp1 and xp2 side by side in every row with the same finger count, each row mirrored about its middle |
 | 15, 16 | res | load degeneration xrlp and xrln | ABBAABBA and BAABBAAB |
-| 17 | MIM | DDA integrating capacitors xcwn and xcwp | side by side, 2 um apart |
+| 17 | MIM | DDA integrating capacitor xcw | |
 
 Every finger has the width and length that the schematic gives, and the finger count is the
 schematic's m. The DDA sense transistors have one finger each, so they are interdigitated as a
@@ -46,12 +46,13 @@ have 1 um tracks, and tail, sp, sn, lp, ln, outp and outn 0.6 um tracks. Each tr
 has a body tap strip under its diffusion, strapped at both ends, and the pfet rows share one
 n-well.
 
-Each capacitor has a metal 3 bottom plate 0.2 um around its capm and a via3 array on a 1 um
-pitch to a metal 4 top plate. A channel under the capacitors holds one metal 2 track for each
-of their nets (vdd, vss and w), which the trunks reach. The bottom plate comes down to its
-track as a metal 3 tab, and the top plate as a metal 4 strip onto a metal 3 landing. Every
-other piece of metal 3 is kept 1.4 um from capm, because Magic asks 1.34 um between capm and
-unrelated metal 3, and nothing is drawn under the capacitors.
+The capacitor row holds the units of `CAPACITORS` side by side, 2 um apart. Each has a metal 3
+bottom plate 0.2 um around its capm and a via3 array on a 1 um pitch to a metal 4 top plate. A
+channel under the row holds one metal 2 track for each of their nets (vdd and w), which the
+trunks reach. The bottom plate comes down to its track as a metal 3 tab, and the top plate
+as a metal 4 strip onto a metal 3 landing. Every other piece of metal 3 is kept 1.4 um from
+capm, because Magic asks 1.34 um between capm and unrelated metal 3, and nothing is drawn
+under the capacitors.
 
 The labels are text on metal 3 (70/5), on the trunks.
 
@@ -83,7 +84,7 @@ a device is added, removed or moved, or when the loads need another number of ro
 row holds about 44 fingers at the present width). The capacitors need no entry in `ROWS`.
 
 A resistor longer than 5 um is folded into equal strips in series, joined in li at
-alternate ends (xri1 and xri2 are four strips of 5 um, xrsp and xrsn ten). Magic needs a
+alternate ends (xri1 and xri2 are four strips of 5 um, xr3 seven of 4.855 um, xrsp and xrsn ten of 5 um). Magic needs a
 res_high_po body of at least 0.35 um between the contact regions, which is 0.51 um of drawn
 length, so a shorter resistor is drawn at 0.51 um and the script prints its name. LVS compares
 resistor lengths within 1 %, so the schematic must give such a resistor l = 0.51 um.
@@ -100,7 +101,7 @@ and the kit's KLayout deck, netgen matches the extracted netlist to `design/mgtr
 `design/cmfb_dda.spice`, and Magic extracts wiring capacitance only. cmfb_dda is listed with an
 empty layout, because the LVS of mgtr_gm takes its subcircuit from that schematic.
 
-DRC was clean, LVS matched 48 devices and 11 ports, and 1595 fF of wiring were extracted.
+DRC was clean, LVS matched 47 devices and 11 ports, and 1558 fF of wiring were extracted.
 
 The start-up bench (`benches/cell_startup.sp`) ramps the supply from zero to its corner value in
 10 us with one drawn cell, connected as the damping cell and loaded with 1 pF per side, and a
@@ -112,9 +113,9 @@ supply. The offset bench is the one that the filter's configuration also runs.
 
 | row | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| startup, settle_us (at most 2 us), extracted | 1.27 | 0.54 | 2.10 |
-| startup, settle_us, schematic | 1.23 | 0.42 | 2.05 |
-| offset, 3 sigma about the mean over 30 samples (reported) | -6.86 to 7.31 mV | | |
+| startup, settle_us (at most 2 us), extracted | 1.16 | 1.55 | 1.84 |
+| startup, settle_us, schematic | 0.79 | 1.16 | 1.40 |
+| offset, 3 sigma about the mean over 30 samples (reported) | -5.89 to 5.92 mV | | |
 
-The start-up row is missed at ff_hot by the schematic as well, so the miss is the circuit's
-and the wiring adds about 0.05 us to it.
+The extracted wiring slows the start-up by about 0.4 us at every corner, which leaves 0.16 us
+of margin at ff_hot.
