@@ -19,8 +19,8 @@ xct1 sst1 vct vss vss sky130_fd_pr__nfet_01v8 w=4.3 l=0.15 ad=0.62 as=0.62 pd=9.
 xct2 sst2 vct vss vss sky130_fd_pr__nfet_01v8 w=4.3 l=0.15 ad=0.62 as=0.62 pd=9.18 ps=9.18 mult=16 m=16
 
 * loads, all on vctl so that the common-mode loop has the range to pull a node out of
-* a low state; 34 ohm of degeneration takes 40 % off their noise and leaves 0.35 v
-* across them at the output peak at ss_cold
+* a low state. The 34 ohm of degeneration lowers their noise; at 51 ohm the load gates
+* sit too low for the sinks on vctl at ss_cold.
 xml1 outp vctl lp vdd sky130_fd_pr__pfet_01v8 w=4.94 l=1 ad=0.72 as=0.72 pd=10.46 ps=10.46 mult=84 m=84
 xml2 outn vctl ln vdd sky130_fd_pr__pfet_01v8 w=4.94 l=1 ad=0.72 as=0.72 pd=10.46 ps=10.46 mult=84 m=84
 xrlp vdd lp vss sky130_fd_pr__res_high_po w=5.73 l=0.51 mult=3 m=3
