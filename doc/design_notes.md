@@ -278,3 +278,36 @@ the typical models, 27 C and 1.8 V after the title line. capbank6_char reports N
 steps in the corner's own unit. crossings/tracker_crossings.toml holds the six crossings,
 the ac, twotone, startup and tracking benches with the specification's limits for their
 figures, and the block decks with reported rows. `make crossings` runs it once, outside CI.
+
+`make crossings` was run once on the present design (schematic cells) and ended SIGNOFF FAIL
+on two rows, both within 0.25 dB or 6 ns of their limits:
+
+| crossing | IM3 (dBc) | 100 MHz code | node A - vcm (mV) | reject 500 / 700 MHz (dB) | ripple (dB) | startup (us) | tracking 50 / 100 / 150 MHz (%) | code 0 / 63 (MHz) |
+|---|---|---|---|---|---|---|---|---|
+| ss, 1.98 V, -20 C | -39.1 | 16 | -2.5 | 43.0 / 51.7 | 1.12 | **2.006** | 0.20 / 1.53 / 2.36 | 261.8 / 37.3 |
+| ss, 1.62 V, 85 C | -40.0 | 12 | +1.8 | 43.7 / 52.4 | 0.56 | 0.08 | 0.22 / 2.12 / 1.23 | 212.4 / 30.5 |
+| ff, 1.62 V, 85 C | -42.4 | 13 | +0.3 | 43.2 / 52.0 | 0.73 | 0.02 | 0.77 / 0.40 / 1.47 | 232.2 / 32.1 |
+| ff, 1.62 V, -20 C | -40.0 | 17 | +4.8 | 42.7 / 51.5 | 1.35 | 1.14 | 0.86 / 0.89 / 0.14 | 275.1 / 38.3 |
+| ss_cold, res and cap low | **-33.8** | 21 | +7.4 | 44.0 / 52.7 | 0.64 | 1.25 | 0.23 / 1.28 / 0.14 | 291.9 / 43.1 |
+| ff_hot, res and cap high | -47.0 | 10 | -6.9 | 42.7 / 51.4 | 1.08 | 1.73 | 1.07 / 0.60 / 3.48 | 208.3 / 28.3 |
+
+The block decks at the same crossings (reported rows):
+
+| crossing | cell Gm (mS) | cell static IM3 at 0.22 / 0.27 V (dBc) | cell noise (nV/rtHz) | N0 of the pole / node A bank alone | pole cutoff at code 15 (MHz) |
+|---|---|---|---|---|---|
+| ss, 1.98 V, -20 C | 5.42 | -43.5 / -39.5 | 4.00 | 9.92 / 8.47 | 74.2 |
+| ss, 1.62 V, 85 C | 4.13 | -45.0 / -40.8 | 5.50 | 10.09 / 8.53 | 71.2 |
+| ff, 1.62 V, 85 C | 4.42 | -45.7 / -41.6 | 5.34 | 9.61 / 8.15 | 72.0 |
+| ff, 1.62 V, -20 C | 5.66 | -43.0 / -39.0 | 3.91 | 9.54 / 8.10 | 74.8 |
+| ss_cold, res and cap low | 5.22 | -40.6 / -36.7 | 4.02 | 10.20 / 8.75 | 93.5 |
+| ff_hot, res and cap high | 4.54 | -48.7 / -44.6 | 5.32 | 9.41 / 7.95 | 58.3 |
+
+Two rows are missed, and both stay on the pending list under crossings. At ss_cold with low
+resistors the main pair's 324 ohm degeneration falls with the resistor corner while the
+transistors stay slow, so the cell's static IM3 rises to -40.6 / -36.7 dBc and the filter to
+-33.8 dBc. Holding it would take a degeneration that tracks the transistors, or about 2 dB
+more margin at the nominal corners. At ss with 1.98 V and -20 C the start-up figure is set
+by the ramp, as at ff_hot, because the supply passes 1.62 V at 8.2 us and still rises until
+10 us, and the slower common-mode loop of the slow corner takes 0.37 us longer than at ff_hot. No block stopped
+working at any crossing. Every node held its common mode within 7.4 mV of vcm, and the
+100 MHz code stayed within 2.2 %.
