@@ -48,8 +48,8 @@ DEVICES = {
 RESISTORS = {
     "xrdp": (2.85, 1.59, 1, "tail", "sp"),
     "xrdn": (2.85, 1.59, 1, "tail", "sn"),
-    "xrlp": (5.73, 0.51, 8, "lp", "vdd"),
-    "xrln": (5.73, 0.51, 8, "ln", "vdd"),
+    "xrlp": (5.73, 0.51, 3, "lp", "vdd"),
+    "xrln": (5.73, 0.51, 3, "ln", "vdd"),
     "xri1": (0.35, 20, 1, "inp", "icm"),
     "xri2": (0.35, 20, 1, "inn", "icm"),
     "xrr": (0.35, 4.3, 1, "smr", "tr"),
@@ -92,8 +92,7 @@ ROWS = [
               "xcmfb.xp2", "xcmfb.xp2n"]),
     ("pfet", ["xcmfb.xp2n", "xcmfb.xp1", "xcmfb.xp2", "xcmfb.xp1o", "xcmfb.xp1n", "xcmfb.xp1n",
               "xcmfb.xp1o", "xcmfb.xp2", "xcmfb.xp1", "xcmfb.xp2n"]),
-    ("res", ["xrlp", "xrln", "xrln", "xrlp", "xrlp", "xrln", "xrln", "xrlp"]),
-    ("res", ["xrln", "xrlp", "xrlp", "xrln", "xrln", "xrlp", "xrlp", "xrln"]),
+    ("res", ["xrlp", "xrln", "xrln", "xrlp", "xrlp", "xrln"]),
 ]
 
 PORTS = ["inp", "inn", "outp", "outn", "vctl", "vfb", "vbn", "vbp", "vcm", "vdd", "vss"]

@@ -3,13 +3,13 @@
 One mgtr_gm is drawn flat with its cmfb_dda and its self-bias branch, from SKY130 layers, by
 `layout/mgtr_gm.py` (klayout.db). `make gds` writes `build/gds/mgtr_gm.gds`, which is never
 committed, and `make plot` renders the picture below from it. The cell is 62.8 um wide and
-144.0 um tall (9042 um²).
+138.5 um tall (8699 um²).
 
 ![mgtr_gm layout](mgtr_gm_layout.png)
 
 ## Floorplan
 
-The devices stand in sixteen rows, each of one kind, centred on one vertical axis, with the MIM
+The devices stand in fifteen rows, each of one kind, centred on one vertical axis, with the MIM
 capacitor in a row of its own above them. Rows are listed from the bottom up.
 
 | row | kind | devices | arrangement |
@@ -22,8 +22,8 @@ capacitor in a row of its own above them. Rows are listed from the bottom up.
 | 7 to 10 | pfet | loads xml1 and xml2 | ABBA and BAAB in turn, dummies at the row ends |
 | 11 | pfet | xsup, xpmr, xpsb1, xpsb2, DDA second-stage pfet xm3 | |
 | 12 to 14 | pfet | DDA mirror pfets xp1, xp2, xp2n, xp1n, xp1o and xp2w (1 x 1 um units) | xp1 and xp2 side by side in every row with the same finger count, each row mirrored about its middle |
-| 15, 16 | res | load degeneration xrlp and xrln | ABBAABBA and BAABBAAB |
-| 17 | MIM | DDA integrating capacitor xcw | |
+| 15 | res | load degeneration xrlp and xrln | ABBAAB |
+| 16 | MIM | DDA integrating capacitor xcw | |
 
 Every finger has the width and length that the schematic gives, and the finger count is the
 schematic's m. The DDA sense transistors have one finger each, so they are interdigitated as a
@@ -84,9 +84,10 @@ a device is added, removed or moved, or when the loads need another number of ro
 row holds about 44 fingers at the present width). The capacitors need no entry in `ROWS`.
 
 A resistor longer than 5 um is folded into equal strips in series, joined in li at
-alternate ends (xri1 and xri2 are four strips of 5 um, xr3 seven of 4.855 um, xrsp and xrsn ten of 5 um). Magic needs a
-res_high_po body of at least 0.35 um between the contact regions, which is 0.51 um of drawn
-length, so a shorter resistor is drawn at 0.51 um and the script prints its name. LVS compares
+alternate ends (xri1 and xri2 are four strips of 5 um, xr3 seven of 4.855 um, xrsp and xrsn
+ten of 5 um). Magic needs a res_high_po body of at least 0.35 um between the contact regions,
+which is 0.51 um of drawn length, so a shorter resistor is drawn at 0.51 um and the script
+prints its name. LVS compares
 resistor lengths within 1 %, so the schematic must give such a resistor l = 0.51 um.
 
 The script stops when a device of the tables is missing from `ROWS`, when `ROWS` names a
@@ -101,7 +102,7 @@ and the kit's KLayout deck, netgen matches the extracted netlist to `design/mgtr
 `design/cmfb_dda.spice`, and Magic extracts wiring capacitance only. cmfb_dda is listed with an
 empty layout, because the LVS of mgtr_gm takes its subcircuit from that schematic.
 
-DRC was clean, LVS matched 47 devices and 11 ports, and 1558 fF of wiring were extracted.
+DRC was clean, LVS matched 47 devices and 11 ports, and 1520 fF of wiring were extracted.
 
 The start-up bench (`benches/cell_startup.sp`) ramps the supply from zero to its corner value in
 10 us with one drawn cell, connected as the damping cell and loaded with 1 pF per side, and a
@@ -113,9 +114,9 @@ supply. The offset bench is the one that the filter's configuration also runs.
 
 | row | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| startup, settle_us (at most 2 us), extracted | 1.16 | 1.55 | 1.84 |
-| startup, settle_us, schematic | 0.79 | 1.16 | 1.40 |
-| offset, 3 sigma about the mean over 30 samples (reported) | -5.89 to 5.92 mV | | |
+| startup, settle_us (at most 2 us), extracted | 1.27 | 1.84 | 1.84 |
+| startup, settle_us, schematic | 1.02 | 1.46 | 1.40 |
+| offset, 3 sigma about the mean over 30 samples (reported) | -8.56 to 6.86 mV | | |
 
-The extracted wiring slows the start-up by about 0.4 us at every corner, which leaves 0.16 us
-of margin at ff_hot.
+The extracted wiring slows the start-up by 0.25 to 0.45 us, which leaves about 0.16 us of
+margin at ss_cold and ff_hot.
