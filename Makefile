@@ -7,7 +7,7 @@ PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all setup bench filter blocks cell-sweep bank-im3 crossings signoff pytest test clean
-.PHONY: gds plot
+.PHONY: gds extracted plot
 
 all: test
 
@@ -57,6 +57,13 @@ gds: build/gds/mgtr_gm.gds
 build/gds/mgtr_gm.gds: layout/mgtr_gm.py
 	$(PYTHON_EXE) layout/mgtr_gm.py $@
 
+# the core's extracted netlist with its parallel fingers merged, which every tracker row simulates
+extracted: build/extracted/mgtr_gm_merged.spice
+
+build/extracted/mgtr_gm_merged.spice: build/gds/mgtr_gm.gds layout/merge_fingers.py design/mgtr_gm.spice design/cmfb_dda.spice
+	$(SIGNOFF) extract signoff/mgtr_gm.toml mgtr_gm
+	$(PYTHON) layout/merge_fingers.py build/extracted/mgtr_gm.spice $@
+
 # picture of the layout for the documents, committed
 plot: doc/mgtr_gm_layout.png
 
@@ -64,7 +71,7 @@ doc/mgtr_gm_layout.png: build/gds/mgtr_gm.gds layout/plot.py
 	$(PYTHON_EXE) layout/plot.py $< $@ 600
 
 # every configuration, whole; SIGNOFF FAIL exits non-zero
-signoff: gds
+signoff: gds extracted
 	@for config in $(CONFIGS); do \
 		echo "== $(SIGNOFF) run $$config"; \
 		$(SIGNOFF) run $$config || { echo "sign-off of $$config failed"; exit 1; }; \

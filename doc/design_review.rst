@@ -92,6 +92,7 @@ design that answers each. Severity is the reviewers'. A run named here is a row 
        loops closed, against -4.9 dB (positive) in the first cut, both at ss_cold.
      - benches/common/bias_check.sp in every bench; node common modes within 8.5 mV of vcm
        at every corner in the signoff run; the crossing runs. Loop gains in the design notes.
+       Under mismatch one of eight samples exceeds 50 mV (row im3_mismatch, open).
    * - R9
      - The cell ran out of current at node A's peak and its ST did not linearise; static IM3
        -31.8 and -27.1 dBc at 0.22 and 0.27 V per tone.
@@ -100,14 +101,14 @@ design that answers each. Severity is the reviewers'. A run named here is a row 
        replica on the cell's input common mode. Static IM3 -43.6 / -39.6 dBc at ss_cold
        (budget missed by 0.4 dB there), -44.8 / -40.7 dBc at tt and ff_hot. The ST as biased
        compresses like the MT, so the technique row is missed (2.1 dB).
-     - ``make cell-sweep``; twotone bench (rows im3, im3_mismatch met, -38.9 dBc worst);
-       technique bench (row technique, open).
+     - ``make cell-sweep``; twotone bench (row im3 met, -38.5 dBc worst on the extracted
+       core; row im3_mismatch open, one sample voided); technique bench (row technique, open).
    * - R10
      - The pfet loads gave 44 % of the output noise at ff_hot; the noise row read 8.46.
      - serious
      - 34 ohm of res_high_po degeneration per load, the most the ss_cold headroom and the
        sinks on the load gates allow.
-     - noise bench (row noise, 7.96 nV/rtHz at ff_hot on the schematic).
+     - noise bench (row noise, 7.94 nV/rtHz at ff_hot on the extracted core).
    * - R11
      - The common-mode loop at code 0 had 18.8 deg at ff_hot, with the load-gate pole near
        its crossing and the coupling of R8 in its plant.
@@ -116,7 +117,8 @@ design that answers each. Severity is the reviewers'. A run named here is a row 
        carries the mid band and its integrator the DC gain. The cmfb bench breaks the route
        at the DDA output, with the capacitors counted as part of the load, and a common-mode
        kick test at three codes shows the closed loops settle.
-     - cmfb bench (rows cmfb_pm_code0 and cmfb_pm_code63, 78.2 and 62.0 deg worst).
+     - cmfb bench (rows cmfb_pm_code0 and cmfb_pm_code63, 75.1 and 58.7 deg worst on the
+       extracted core).
    * - R12
      - Code 0 gave 136 MHz at ss_cold.
      - serious
@@ -129,7 +131,7 @@ design that answers each. Severity is the reviewers'. A run named here is a row 
      - serious
      - R8; the DDA's integrator no longer winds up on the ramp (design notes, common-mode
        loops).
-     - startup bench (row startup, 1.55 us at ss_cold).
+     - startup bench (row startup, 1.91 us at ss_cold on the extracted core).
    * - R14
      - The per-cell IM3 budget was too loose for the corners.
      - serious

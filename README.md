@@ -15,37 +15,50 @@ parasitics.
  inn ──R1──┤                      ▲                          │  ▲          (mixer: 1 pF/side)
            C1 bank                └──────── Gfb ◄────────────┤  └── Gd ◄──┘
                                   C_A bank                    C_B bank
- ibias ─► bias_mirror ─► vbn, vbp, vcas, vcm ─► four mgtr_gm, each with its cmfb_dda
+ ibias ─► bias_mirror ─► vbn, vbp, vcm ─► four mgtr_gm, each with its cmfb_dda
  code<5:0> ─► the three banks
 ```
 
 ## Results
 
-Schematic figures from `signoff run signoff/tracker.toml` (ngspice 45, SKY130 tt, ss_cold at
-1.62 V and -20 C, ff_hot at 1.98 V and 85 C); worst over the corners unless a corner is
-named. No layout is drawn yet, so no figure comes from an extracted netlist.
+Figures from `make signoff`, that is `signoff run` on signoff/tracker.toml and
+signoff/mgtr_gm.toml (ngspice 45, SKY130 tt, ss_cold at 1.62 V and -20 C, ff_hot at 1.98 V and
+85 C). Every filter row simulates the extracted mgtr_gm core in all four cell places, with
+the other blocks as schematics. The worst corner is given unless a corner is named. The
+schematic column is the same run before the core's layout key was set.
 
-| row | limit | result | status |
-|---|---|---|---|
-| function (10 MHz over 500 MHz at the output) | ≥ 30 dB | 40.1 dB (ss_cold), 43.2 dB at tt | met |
-| rejection at 500 MHz, 100 MHz code | ≥ 30 dB | 37.7 dB (ss_cold) | met |
-| rejection at 700 MHz, 100 MHz code | ≥ 40 dB | 46.4 dB (ss_cold) | met |
-| IM3, two -12 dBm tones at 45 and 50 MHz | ≤ -34 dBc | -26.5 dBc (ss_cold), -28.4 dBc at tt | missed |
-| IM3 under mismatch, 8 samples at tt | ≤ -34 dBc | -27.0 dBc | missed |
-| technique: IM3 penalty with the secondary pair held off, tt | ≥ 4 dB | 5.1 dB (-23.3 against -28.4 dBc) | met |
-| technique: recoded cutoff against the 100 MHz cutoff, tt | ≤ 6 % | 0.95 % (codes 8 and 12) | met |
-| input-referred noise at 10 MHz | ≤ 8 nV/rtHz | 8.46 (ff_hot), 7.40 at tt | missed at ff_hot |
-| tracking error, 50 / 100 / 150 MHz | ≤ 6 % | 1.5 / 1.2 / 9.7 % (150 MHz at ss_cold) | missed at 150 MHz |
-| CMFB phase margin, code 0 | ≥ 50 deg | 18.8 deg (ff_hot) | missed |
-| CMFB phase margin, code 63 | ≥ 50 deg | 61.8 deg (ss_cold) | met |
-| start-up settling after the supply passes 1.62 V | ≤ 2 us | 0.93 us at tt, no figure at ss_cold | open |
-| power at 1.8 V, tt | ≤ 22 mW | 18.2 mW | met |
-| passband ripple (stretch) | ≤ 0.5 dB | 1.33 dB (ss_cold), 0.99 dB at tt | missed |
-| transconductor output offset, 30 samples (reported) | none | 15.1 mV (3 sigma about the mean) | reported |
+| row | limit | extracted core | schematic | status |
+|---|---|---|---|---|
+| function (10 MHz over 500 MHz at the output) | ≥ 30 dB | 42.4 dB (ss_cold) | 42.9 dB | met |
+| rejection at 500 MHz, 100 MHz code | ≥ 30 dB | 42.1 dB (ss_cold) | 42.6 dB | met |
+| rejection at 700 MHz, 100 MHz code | ≥ 40 dB | 50.8 dB (ss_cold) | 51.4 dB | met |
+| IM3, two -12 dBm tones at 45 and 50 MHz | ≤ -34 dBc | -38.5 dBc (ff_hot), -39.8 at tt | -38.9 dBc | met |
+| IM3 under mismatch, 8 samples at tt | ≤ -34 dBc | -36.2 dBc over 7 samples, sample 6 voided | -38.7 dBc | open |
+| technique: IM3 penalty with the secondary pair held off, tt | ≥ 4 dB | 1.70 dB | 2.13 dB | open |
+| technique: recoded cutoff against the 100 MHz cutoff, tt | ≤ 6 % | 1.40 % | 1.51 % | met |
+| input-referred noise at 10 MHz | ≤ 8 nV/rtHz | 7.94 (ff_hot), 7.02 at tt | 7.96 | met |
+| tracking error, 50 / 100 / 150 MHz | ≤ 6 % | 0.62 / 1.44 / 2.57 % | 1.11 / 1.41 / 2.84 % | met |
+| CMFB phase margin, code 0 | ≥ 50 deg | 75.1 deg (ss_cold) | 78.2 deg | met |
+| CMFB phase margin, code 63 | ≥ 50 deg | 58.7 deg (ff_hot) | 62.0 deg | met |
+| start-up settling after the supply passes 1.62 V | ≤ 2 us | 1.91 us (ss_cold) | 1.64 us | met |
+| power at 1.8 V, tt | ≤ 22 mW | 21.76 mW | 21.71 mW | met |
+| model against transistors | ≤ 3 dB | not built | | open |
+| IM3 at tt (stretch) | ≤ -40 dBc | -39.8 dBc | -40.2 dBc | missed |
+| passband ripple (stretch) | ≤ 0.5 dB | 1.36 dB (ss_cold) | 1.41 dB | missed |
+| transconductor output offset, 30 samples (reported) | none | 7.8 mV (3 sigma) | | reported |
+
+The drawn core alone (signoff/mgtr_gm.toml): Magic DRC and the kit's KLayout deck clean,
+netgen LVS match, capacitance extracted, 8699 µm², start-up 1.27 / 1.84 / 1.84 us at
+tt / ss_cold / ff_hot against 2 us, untrimmed offset -8.6 to 6.9 mV (3 sigma). The crossings
+(`make crossings`, schematic) miss IM3 by 0.2 dB at ss_cold with low resistors and capacitors
+and start-up by 6 ns at ss, 1.98 V, -20 C.
 
 What is still open, and why, stands on the pending list that `signoff run` prints. The Design
 notes keep each failure with its cause and fix, and the Design review keeps the review
-findings with the runs that cover them (both in doc/).
+findings with the runs that cover them (both in doc/). The layout is described in
+Transconductor layout (doc/).
+
+![mgtr_gm layout](doc/mgtr_gm_layout.png)
 
 ## Blocks
 
@@ -53,19 +66,21 @@ findings with the runs that cover them (both in doc/).
 |---|---|---|
 | tracker (top) | design/tracker.spice | inp inn outp outn code0 … code5 ibias vcm vdd vss |
 | rcpole | design/rcpole.spice | inp inn rcp rcn code0 … code5 vss |
-| mgtr_gm | design/mgtr_gm.spice | inp inn outp outn vctl vfb vbn vbp vcas vcm vdd vss |
-| cmfb_dda | design/cmfb_dda.spice | outp outn vcm vfb vbn vcas vdd vss |
+| mgtr_gm (drawn) | design/mgtr_gm.spice, layout/mgtr_gm.py | inp inn outp outn vctl vfb vbn vbp vcm vdd vss |
+| cmfb_dda (drawn inside mgtr_gm) | design/cmfb_dda.spice | outp outn vcm vfb vbn vdd vss |
 | capbank6 | design/capbank6.spice | p n code0 … code5 vss |
 | bias_mirror | design/bias_mirror.spice | ibias vbn vbp vcas vcm vdd vss |
 
 The bench takes IBIAS = 50 µA into ibias. vcm is brought out as the common-mode reference of
-the driving stage. In mgtr_gm, vfb is the DDA output and vctl the load gates; the top joins
-the two cells' vfb and vctl on each node over one route.
+the driving stage. In mgtr_gm, vfb is the DDA output and vctl the load gates. The top joins
+the two cells' vfb and vctl on each node over one route, and holds the capacitors from each
+node to its load gates and the cross-node cancellers of the common-mode loops.
 
 ## Use
 
-The project needs the sign-off command `signoff`, ngspice 45 and the SKY130 kit under
-$PDK_ROOT, all installed on the machine. Only a last line SIGNOFF PASS from `signoff` is a
+The project needs the sign-off command `signoff`, ngspice 45, Magic, Netgen, KLayout's Python
+module (klayout.db under $PYTHON_EXE) and the SKY130 kit under $PDK_ROOT, all installed on the
+machine. Only a last line SIGNOFF PASS from `signoff` is a
 sign-off; SIGNOFF OPEN means that everything that failed is on the pending list.
 
 | command | does |
@@ -76,6 +91,8 @@ sign-off; SIGNOFF OPEN means that everything that failed is on the pending list.
 | `make blocks` | the block characterisation decks at typical |
 | `make bank-im3` | node A's bank alone at node A's two-tone swing, at tt and ff_hot |
 | `make crossings` | the corner crossings, once outside CI (crossings/tracker_crossings.toml) |
+| `make cell-sweep` | the transconductor's DC sweep and static IM3 at the three corners |
+| `make gds extracted plot` | draws the core into build/gds, extracts it with its fingers merged, and renders doc/mgtr_gm_layout.png |
 
 `make setup test` is the test command that CI runs.
 
@@ -93,12 +110,14 @@ sign-off; SIGNOFF OPEN means that everything that failed is on the pending list.
 | offset | one mgtr_gm in unity feedback, 30 mismatch samples | vos_mv |
 | node_caps (no row) | capacitance per side of the pole node, node A and the output at codes 0 and 63, from the operating point | n0_pole n0_nodea n0_output, with c0_ and unit_ figures in fF |
 | capbank6_im3 (no row) | node A's bank alone, fed from 200 ohm per side, 45 and 50 MHz at 0.27 V per tone | im3_dbc msb_plate_min_v msb_plate_max_v |
+| mgtr_gm_dc (no row) | one cell's DC transfer at its input common mode of vcm and vcm ± 30 mV, outputs held at vcm | gm and static two-tone IM3 at 0.22 and 0.27 V per tone, from measure.sweep |
 | technique (command) | a netlist copy with vct tied to vss, recoded to the original's cutoff, two-tone on both | im3_gain_db recode_err_pct |
 
 Sources are 50 ohm per side with the common mode copied from vcm, code pins are driven
 through 1 kohm, and each output is loaded with 1 pF. Every bench from an operating point
-prints the supply current, the four vct, both node common modes and the four main-pair tails,
-and voids its run if a self-biased branch sits at zero current, a node's common mode is more
-than 50 mV from vcm, or a tail's drain is below that of the bias mirror's reference device.
-The Python in measure/ (coherent DFT, IM3, selectivity, the netlist copy with the secondary
+prints the supply current, the four vct and tail gates, both node common modes and each main
+pair's sources against its replica's, and voids its run if a self-biased branch sits at zero
+current or a servo at the supply, a node's common mode is more than 50 mV from vcm, or a main
+pair's sources are more than 30 mV from its replica's.
+The Python in measure/ (coherent DFT, IM3, selectivity, static IM3 from a DC sweep, the netlist copy with the secondary
 pair held off) needs numpy; its tests need pytest.

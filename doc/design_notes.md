@@ -270,6 +270,46 @@ ss_cold. At ss_cold, the worst corner for headroom, the signoff run's twotone de
 with vcm at 0.974 V, node A at +7.4 mV and the output at +7.2 mV from it, vtg at 1.28 V
 (Gm1) and 1.21 V (Gm2), and 12.39 mA of supply.
 
+## The extracted core
+
+Every tracker row simulates the drawn mgtr_gm (see Transconductor layout) in all four places.
+Magic writes each finger as its own transistor, 522 of them, and a two-tone run at tt then
+took 14 minutes. layout/merge_fingers.py (`make extracted`) merges the fingers that share
+their model, size and nets into 40 instances with m and mult, and keeps the 605 extracted
+capacitors. The merged core gives -39.84 dBc at tt in 50 s against -39.86 dBc unmerged, so
+the rows run on the merged netlist (`extracted` in signoff/tracker.toml).
+
+From `make signoff` (the signoff run with the extracted core, 3.3 minutes on 8 cores):
+
+| row | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| im3 (dBc), 100 MHz code | -39.8 (code 14) | -41.0 (code 11) | -38.5 (code 17) |
+| noise (nV/rtHz) | 7.02 | 6.28 | 7.94 |
+| cmfb margin, code 0 / 63 (deg) | 76.5 / 62.7 | 75.1 / 59.2 | 75.5 / 58.7 |
+| startup (us) | 1.49 | 1.91 | 1.64 |
+| tracking error 50 / 100 / 150 MHz (%) | 0.25 / 0.90 / 1.11 | 0.42 / 1.44 / 0.00 | 0.62 / 0.41 / 2.57 |
+| code 0 / code 63 (MHz) | 233.9 / 34.6 | 210.4 / 31.2 | 253.7 / 38.1 |
+| rejection 500 / 700 MHz (dB) | 43.2 / 52.0 | 42.1 / 50.8 | 43.8 / 52.5 |
+| node A, output - vcm (mV) | -0.1, -0.1 | +8.5, +8.2 | -7.4, -7.4 |
+
+Power is 21.76 mW at tt. The technique row reads 1.70 dB (-39.84 against -38.14 dBc, recoded
+to 1.4 %). The drawn cell alone (signoff/mgtr_gm.toml) starts in 1.27, 1.84 and 1.84 us.
+
+Under mismatch at tt, seven of the eight samples give -36.2 to -41.8 dBc, and sample 6 is
+voided by the operating-point check with node A 51.2 mV from vcm. Both integrating DDAs of
+node A sit at the bottom of their range there (w near 30 mV), because the canceller's mirror
+error on the load gates exceeds what their second stages can sink. The node's common-mode
+spread over the samples is about 20 mV rms. Three attempts, on copies of the configuration:
+
+| attempt | result |
+|---|---|
+| canceller diode and mirror 2 or 4 times larger, same ratio | operating point lost in two samples; node A's opened loop gains a right-half-plane pole at ss_cold |
+| DDA tail doubled (xmt1 3.2 um) | IM3 -43.5 dBc at tt, 3 dB better, but the same spread (up to +45.6 mV at the output) |
+| integrator legs xp2w and xnsw at 2/2 um | -60 mV of systematic offset from the longer devices against the 1/1 um mirror units |
+
+The row stays open. A DDA offset well under the present 20 mV, from larger mirror units
+throughout, is the next step.
+
 ## Block decks and crossings
 
 The block decks under benches/blocks/ take their supply from {vdd} and leave models and
