@@ -28,18 +28,21 @@ carry the peak:
 - the ST (4 × 4.3/0.45 lvt) runs through its CT (16 × 4.3/0.15) in deep triode, with vct from
   the self-bias branch on icm.
 
-The present cell's row comes from `make cell-sweep`. The earlier versions were run with the
-same deck through plain ngspice on the kit's corner files (the script build/cellatt/run.py,
-not committed), with the present cmfb_dda and bias_mirror, as was the g3 of a fifth-order fit
-over ±0.3 V:
+The present cell's 0.22 and 0.27 V figures come from `make cell-sweep`. The other figures,
+and the earlier versions, were run with the same deck through plain ngspice on the kit's
+corner files (the script build/cellatt/run.py, not committed), with the present cmfb_dda and
+bias_mirror. g3 is the cubic term of a fifth-order fit over ±0.3 V at vcm. The first cut's cell
+current is from its block deck (`make blocks`), the present one's from the main and secondary
+pair currents at the filter's operating point. The sweep deck holds the outputs, so its own
+supply current leaves the loads out, and it was not recorded for versions 1 and 2:
 
-| version | main change | Gm tt / ss_cold / ff_hot (mS) | IM3 at 0.22 V (dBc) | IM3 at 0.27 V (dBc) | g3 at tt (mS/V²) |
-|---|---|---|---|---|---|
-| first cut | MT 12/0.25 on a 1.2 mA saturated tail, ST 6/0.3 at vct 1.59 V | 4.36 / 4.78 / 3.90 | -28.9 / -28.4 / -29.2 | -25.8 / -25.3 / -26.1 | -3.14 |
-| 1 | triode tail and 324 Ω degeneration, loads 70 × 4.94/1 | 4.33 / 4.35 / 4.09 | -43.9 / -42.5 / -44.0 | -39.8 / -38.4 / -39.9 | -0.58 |
-| 2 | 1 with vct servoed and the CT degenerating | 4.05 / 4.14 / 3.95 | -43.5 / -42.3 / -43.7 | -39.4 / -38.2 / -39.6 | -0.57 |
-| 3, present | 1 with the MT replica servo on the tail and loads 84 × 4.94/1 | 4.99 / 5.31 / 4.64 | -44.8 / -43.6 / -44.8 | -40.7 / -39.6 / -40.7 | -0.61 |
-| 3, ST held off | the CT gates at vss | 1.72 / 1.63 / 1.82 | -45.3 / -45.3 / -44.4 | -41.0 / -40.9 / -40.2 | -0.18 |
+| version | main change | cell current | Gm tt / ss_cold / ff_hot (mS) | IM3 tt at 0.19 / 0.22 / 0.27 V (dBc) | ss_cold | ff_hot | g3 at tt (mS/V²) |
+|---|---|---|---|---|---|---|---|
+| first cut | MT 12/0.25 on a 1.2 mA saturated tail, ST 6/0.3 at vct 1.59 V | 2.42 mA | 4.36 / 4.78 / 3.90 | -31.5 / -28.9 / -25.8 | -31.0 / -28.4 / -25.3 | -31.7 / -29.2 / -26.1 | -3.14 |
+| 1 | triode tail and 324 Ω degeneration, loads 70 × 4.94/1 | not recorded | 4.33 / 4.35 / 4.09 | -46.7 / -43.9 / -39.8 | -45.3 / -42.5 / -38.4 | -46.8 / -44.0 / -39.9 | -0.58 |
+| 2 | 1 with vct servoed and the CT degenerating | not recorded | 4.05 / 4.14 / 3.95 | -46.4 / -43.5 / -39.4 | -45.1 / -42.3 / -38.1 | -46.5 / -43.7 / -39.6 | -0.57 |
+| 3, present | 1 with the MT replica servo on the tail and loads 84 × 4.94/1 | 2.7 mA | 4.99 / 5.31 / 4.64 | -47.6 / -44.8 / -40.7 | -46.4 / -43.6 / -39.6 | -47.6 / -44.8 / -40.7 | -0.61 |
+| 3, ST held off | the CT gates at vss | | 1.72 / 1.63 / 1.82 | -48.2 / -45.3 / -41.0 | -48.3 / -45.3 / -40.9 | -47.2 / -44.4 / -40.2 | -0.18 |
 
 The present cell misses the budget by 0.4 dB at 0.22 V and 0.4 dB at 0.27 V at ss_cold, with
 its input 30 mV below vcm, and meets it at tt and ff_hot. The filter keeps 4.9 dB to its row
