@@ -1,9 +1,10 @@
 # Design notes
 
 Each design failure met while building the filter, with its cause and fix. Figures are from
-the schematic unless a note says otherwise, and each names the command that made it. Where a
-note says "the signoff run", it means `signoff run signoff/tracker.toml` on the design as
-committed with these notes (schematic cells, `--samples` as configured).
+the schematic unless a note says otherwise, and each names the command that made it. "The
+signoff run" is `signoff run signoff/tracker.toml` on the present design with every cell as
+its schematic, made before the core's layout key was set. The figures with the extracted
+core, from `make signoff` as committed, are under The extracted core.
 
 ## The transconductor on its DC sweep
 
@@ -282,7 +283,7 @@ their model, size and nets into 40 instances with m and mult, and keeps the 605 
 capacitors. The merged core gives -39.84 dBc at tt in 50 s against -39.86 dBc unmerged, so
 the rows run on the merged netlist (`extracted` in signoff/tracker.toml).
 
-From `make signoff` (the signoff run with the extracted core, 3.3 minutes on 8 cores):
+From `make signoff` with the extracted core (3.3 minutes on 8 cores):
 
 | row | tt | ss_cold | ff_hot |
 |---|---|---|---|
