@@ -10,7 +10,6 @@ schematic. Every other line, the parasitic capacitors included, is kept as it is
 
 import argparse
 import sys
-from collections import OrderedDict
 
 GEOMETRY = ("ad", "as", "pd", "ps")
 
@@ -63,7 +62,7 @@ def merge(text):
     if not any(line.lower().startswith(".ends") for line in lines):
         raise MergeError("no .ends in the netlist")
 
-    groups = OrderedDict()
+    groups = {}
     order = []
     for line in lines:
         device = parse_transistor(line)

@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from measure.spectrum import MeasureError, read_wrdata, tones
+from measure.spectrum import MeasureError, figure_line, read_wrdata, tones
 
 
 def data_path(name):
@@ -114,7 +114,7 @@ def main(argv=None):
 
     # nothing reaches stdout until every figure is known
     for name, value in figures.items():
-        print(f"{name} = {round(value, 4) + 0.0:.4f}")
+        print(figure_line(name, value))
     return 0
 
 

@@ -137,3 +137,8 @@ def tones(time, value, frequencies, window):
     segment = value[first:]
     kernel = np.exp(-2j * np.pi * np.outer(frequencies, instants))
     return 2.0 / samples * (kernel @ segment)
+
+
+def figure_line(name, value):
+    """One printed figure as signoff reads it: name = value, four decimals, no -0.0000."""
+    return f"{name} = {round(value, 4) + 0.0:.4f}"

@@ -5,7 +5,7 @@ import sys
 import numpy as np
 
 from measure.post import data_path
-from measure.spectrum import MeasureError, read_wrdata
+from measure.spectrum import MeasureError, figure_line, read_wrdata
 
 # two tones as cycles of one record: 9 and 10, so 2f1 - f2 and 2f2 - f1 fall on 8 and 11
 CYCLES = (9, 10)
@@ -96,7 +96,7 @@ def main(argv=None):
         return 1
 
     for name, value in values.items():
-        print(f"{name} = {round(value, 4) + 0.0:.4f}")
+        print(figure_line(name, value))
     return 0
 
 

@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 from measure import netcopy, post
-from measure.spectrum import MeasureError
+from measure.spectrum import MeasureError, figure_line
 
 ROOT = Path(__file__).resolve().parents[1]
 TRACKER = ROOT / "design" / "tracker.spice"
@@ -80,7 +80,7 @@ def report(values):
         if isinstance(value, int):
             lines.append(f"{name} = {value}")
         else:
-            lines.append(f"{name} = {round(value, 4) + 0.0:.4f}")
+            lines.append(figure_line(name, value))
     return "\n".join(lines)
 
 
@@ -95,12 +95,12 @@ def twotone_parts(text):
     return sources, trans[0]
 
 
-def deck(title, header, netlist, sources, find_code, bias, tran, data):
+def deck(title, header, netlist, sources, find_code, bias, tran, data, tracker=TRACKER):
     lines = [
         title,
         f".include {header}",
         f".include {netlist}",
-        f".include {TRACKER}",
+        f".include {tracker}",
         f".include {FIXTURE}",
         "",
         *sources,
@@ -166,7 +166,7 @@ def results(folder, name, output):
     }
 
 
-def run(folder, header, netlist):
+def run(folder, header, netlist, tracker=TRACKER):
     # reject a changed find_code.sp before the first run
     find_code = FIND_CODE.read_text()
     retarget(find_code, 100e6)
@@ -180,7 +180,7 @@ def run(folder, header, netlist):
     # original at its own 100 MHz code
     bias = [f".include {BIAS_CHECK}"]
     title = "technique: secondary pair on, 100 mhz code"
-    text = deck(title, header, netlist, sources, FIND_CODE, bias, tran, "on.dat")
+    text = deck(title, header, netlist, sources, FIND_CODE, bias, tran, "on.dat", tracker)
     output = simulate(folder, "on", text)
     on = results(folder, "on", output)
 
@@ -190,7 +190,7 @@ def run(folder, header, netlist):
     # bias_check.sp would void this run because vct sits at vss, so only idd is printed
     bias = [".control", "op", "let idd_ma = -i(vsup)*1e3", "print idd_ma", ".endc"]
     title = "technique: secondary pair held off, recoded to the same cutoff"
-    text = deck(title, header, copy, sources, target, bias, tran, "off.dat")
+    text = deck(title, header, copy, sources, target, bias, tran, "off.dat", tracker)
     output = simulate(folder, "off", text)
     off = results(folder, "off", output)
 
@@ -215,10 +215,8 @@ def main(argv=None):
         description="IM3 of the filter against a copy with the secondary pair held off, recoded "
         "to the same cutoff. Reads SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST.",
     )
-    global TRACKER
     parser.add_argument("--tracker", default=str(TRACKER), help="top-level netlist (default: %(default)s)")
-    args = parser.parse_args(argv)
-    TRACKER = Path(args.tracker).resolve()
+    arguments = parser.parse_args(argv)
 
     try:
         names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
@@ -228,7 +226,7 @@ def main(argv=None):
         folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
         header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
         netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-        values = run(folder, header, netlist)
+        values = run(folder, header, netlist, Path(arguments.tracker).resolve())
     except (TechniqueError, MeasureError, netcopy.NetlistError, OSError) as error:
         print(f"measure.technique: {error}", file=sys.stderr)
         return 1
