@@ -7,13 +7,13 @@ PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all setup bench filter blocks cell-sweep bank-im3 crossings signoff pytest test clean
-.PHONY: gds extracted plot
+.PHONY: gds extracted plot response datasheet im3-levels iip3 cutoff-curve noise-curve model-curves
 
 all: test
 
 # python packages that the benches' scripts and the tests import
 setup:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy matplotlib pytest
 
 # one bench at one corner, while designing
 bench:
@@ -69,6 +69,46 @@ plot: doc/mgtr_gm_layout.png
 
 doc/mgtr_gm_layout.png: build/gds/mgtr_gm.gds layout/plot.py
 	$(PYTHON_EXE) layout/plot.py $< $@ 600
+
+# response at the codes nearest 50, 100 and 150 mhz at the three corners, outside CI;
+# each sim empties its own folder, so every corner's run is copied to build/curves first
+CURVES := build/signoff/curves.sim.response/spec/response
+
+response: doc/response.png
+
+doc/response.png: benches/response.sp doc/tools/curves.toml doc/tools/response.py build/extracted/mgtr_gm_merged.spice
+	mkdir -p build/curves
+	for corner in tt ss_cold ff_hot; do \
+		$(SIGNOFF) sim doc/tools/curves.toml response --corner $$corner || exit 1; \
+		rm -rf build/curves/$$corner; \
+		cp -r $(CURVES)/$$corner build/curves/$$corner; \
+	done
+	$(PYTHON) doc/tools/response.py build/curves $@
+
+# the datasheet's generated tables, from the last make signoff
+datasheet:
+	$(PYTHON) doc/tools/tables.py update doc/datasheet.md
+
+# the behavioural model's curves, from the parameters that the model bench wrote at each
+# corner in the last make signoff; the transistor points rerun the twotone bench at tt
+MODEL_RUNS ?= build/signoff/tracker/spec/model
+MODEL_PARAMETERS := $(foreach corner,tt ss_cold ff_hot,--parameters $(MODEL_RUNS)/$(corner)/model_parameters.json)
+LEVELS := -24 -18 -15 -12 -9 -6
+
+im3-levels:
+	mkdir -p build/model
+	$(PYTHON) -m model.levels --run $(MODEL_RUNS)/tt $(foreach level,$(LEVELS),--level $(level)) --output build/model/levels_tt.csv
+
+iip3:
+	$(PYTHON) -m model.curves im3 --parameters $(MODEL_RUNS)/tt/model_parameters.json --points build/model/levels_tt.csv --output doc/model_im3.png
+
+cutoff-curve:
+	$(PYTHON) -m model.curves cutoff $(MODEL_PARAMETERS) --output doc/model_cutoff.png
+
+noise-curve:
+	$(PYTHON) -m model.curves noise $(MODEL_PARAMETERS) --output doc/model_noise.png
+
+model-curves: iip3 cutoff-curve noise-curve
 
 # every configuration, whole; SIGNOFF FAIL exits non-zero
 signoff: gds extracted

@@ -1,4 +1,4 @@
-node_caps: capacitance per side of each filter node at codes 0 and 63, and its n0
+node_caps: capacitance and conductance per side of each filter node at codes 0 and 63, and its n0
 .include ../design/tracker.spice
 .include common/fixture.sp
 .include common/bias_check.sp
@@ -30,7 +30,9 @@ foreach node pole nodea output
     alter v{$node}n ac = -1
     ac lin 1 10e6 10e6
     let c_side = imag(-i(v{$node}p))/(2*pi*10e6)
+    let g_side = real(-i(v{$node}p))
     set c{$code} = "$&c_side"
+    set g{$code} = "$&g_side"
     alter v{$node}p ac = 0
     alter v{$node}n ac = 0
     destroy all
@@ -42,6 +44,10 @@ foreach node pole nodea output
   echo "unit_{$node}_ff = $&value"
   let value = $c0/unit
   echo "n0_{$node} = $&value"
+  let value = $g0*1e6
+  echo "g0_{$node}_us = $&value"
+  let value = $g63*1e6
+  echo "g63_{$node}_us = $&value"
 end
 .endc
 .end

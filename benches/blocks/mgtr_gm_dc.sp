@@ -1,4 +1,4 @@
-mgtr_gm dc transfer: differential sweep at the input common mode of vcm and vcm +-30 mv
+mgtr_gm dc transfer: differential sweep at the input common mode of vcm and vcm +-30 mv, with the common-mode output current at vcm
 .include ../../design/bias_mirror.spice
 .include ../../design/cmfb_dda.spice
 .include ../../design/mgtr_gm.spice
@@ -35,9 +35,11 @@ end
 
 set wr_singlescale
 set wr_vecnames
-dc vd -0.6 0.6 0.002
+dc vd -1.2 1.2 0.002
 let iout = i(vop) - i(von)
+let icm = (i(vop) + i(von))/2
 wrdata mgtr_gm_dc_cm0.dat iout
+wrdata mgtr_gm_dc_cm0_common.dat icm
 destroy all
 
 alter voff dc = -0.03

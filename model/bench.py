@@ -1,0 +1,272 @@
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+
+from measure import post
+from measure.spectrum import MeasureError, figure_line, read_wrdata
+from model import filter as network_model
+from model.cell import ModelError, read_sweep
+from model.filter import NODE_A, OUTPUT, CommonMode, Node
+from model.tracker import F1, F2, TARGET, Parameters, Spectrum, tone_amplitude
+
+ROOT = Path(__file__).resolve().parents[1]
+BENCHES = ROOT / "benches"
+
+# cells that signoff supplies in $SIGNOFF_NETLIST; decks keep their own includes of the rest
+CELLS = ("mgtr_gm", "cmfb_dda", "capbank6", "rcpole", "bias_mirror")
+
+SWEEP = BENCHES / "blocks" / "mgtr_gm_dc.sp"
+NODE_CAPS = BENCHES / "node_caps.sp"
+CELL_NOISE = BENCHES / "blocks" / "mgtr_gm_noise.sp"
+POLE_NOISE = BENCHES / "blocks" / "rcpole_noise.sp"
+CM_IMPEDANCE = BENCHES / "cm_impedance.sp"
+CODE_LINE = re.compile(r"^set code = \d+$", re.MULTILINE)
+TWOTONE = BENCHES / "twotone.sp"
+WINDOW = 400e-9
+TONE_DBM = -12.0
+COMMON_STEP = 0.03
+
+NUMBER = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
+INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
+
+# a failed trial of the code search leaves fc_try at 0, which find_code.sp expects
+MAY_FAIL = re.compile(r"^\s*error: measure\s+fc_try\b", re.IGNORECASE)
+
+
+def assemble(path, header, netlist):
+    """A bench deck with the corner's header and cells in place of its own includes."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise ModelError(f"cannot read bench {path}: {error}") from None
+    if not lines or lines[0].lstrip().startswith("."):
+        raise ModelError(f"{path}: no title line")
+
+    body = []
+    for line in lines[1:]:
+        match = INCLUDE.match(line)
+        if not match:
+            body.append(line)
+            continue
+        included = (Path(path).parent / match.group(1)).resolve()
+        if included.parent == ROOT / "design" and included.stem in CELLS:
+            continue
+        if not included.is_file():
+            raise ModelError(f"{path}: included file {included} is missing")
+        body.append(f".include {included}")
+    return "\n".join([lines[0], f".include {header}", f".include {netlist}", *body]) + "\n"
+
+
+def log_errors(text):
+    return [
+        line.strip()
+        for line in text.splitlines()
+        if not MAY_FAIL.match(line) and (line.startswith("Error") or "error:" in line.lower())
+    ]
+
+
+def simulate(folder, name, deck):
+    (folder / f"{name}.sp").write_text(deck)
+    log = folder / f"{name}.log"
+    with open(log, "w") as handle:
+        result = subprocess.run(
+            ["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=handle, stderr=subprocess.STDOUT
+        )
+    text = log.read_text(errors="replace")
+    if result.returncode != 0:
+        raise ModelError(f"{log}: ngspice exited with {result.returncode}")
+    errors = log_errors(text)
+    if errors:
+        raise ModelError(f"{log}: {errors[0]}")
+    return text
+
+
+def read_value(text, name):
+    matches = re.findall(rf"^\s*{re.escape(name)}\s*=\s*{NUMBER}\s*$", text, re.MULTILINE)
+    if not matches:
+        raise ModelError(f"no {name} in the log")
+    value = float(matches[-1])
+    if not math.isfinite(value):
+        raise ModelError(f"{name} is {value}")
+    return value
+
+
+def read_spectrum(path):
+    try:
+        _, frequency, density = read_wrdata(path)
+    except MeasureError as error:
+        raise ModelError(str(error)) from None
+    if np.any(np.diff(frequency) <= 0) or np.any(density <= 0) or not np.all(np.isfinite(density)):
+        raise ModelError(f"{path}: not an increasing frequency axis with positive densities")
+    return Spectrum(frequency, density)
+
+
+def read_table(path, columns):
+    """A wrdata file of a frequency axis and `columns` vectors."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise ModelError(f"cannot read {path}: {error}") from None
+    lines = text.splitlines()
+    if len(lines) < 3 or not text.endswith("\n"):
+        raise ModelError(f"{path}: empty or cut short")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != columns + 1:
+            raise ModelError(f"{path}: line {number} has {len(fields)} columns, expected {columns + 1}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise ModelError(f"{path}: line {number} is not numeric") from None
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise ModelError(f"{path}: a value is not finite")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise ModelError(f"{path}: the frequency axis does not increase")
+    return data
+
+
+def set_code(text, code):
+    if len(CODE_LINE.findall(text)) != 1:
+        raise ModelError(f"{CM_IMPEDANCE}: expected one line 'set code = N'")
+    return CODE_LINE.sub(f"set code = {code}", text)
+
+
+def common_mode(folder, header, netlist, code, slope):
+    """The transistors' common-mode impedances at the model's own code."""
+    deck = set_code(assemble(CM_IMPEDANCE, header, netlist), code)
+    log = simulate(folder, "cm_impedance", deck)
+    if read_value(log, "code") != code:
+        raise ModelError(f"cm_impedance.log: the run is not at code {code}")
+
+    columns = {}
+    for node, name in ((NODE_A, "nodea"), (OUTPUT, "output")):
+        columns[node] = read_table(folder / f"cm_from_{name}.dat", 4)
+    frequency = columns[NODE_A][:, 0]
+    if not np.array_equal(frequency, columns[OUTPUT][:, 0]):
+        raise ModelError("cm_impedance: the two runs have different frequency axes")
+
+    impedance = np.zeros((len(frequency), 3, 3), dtype=complex)
+    for injected, data in columns.items():
+        impedance[:, NODE_A, injected] = data[:, 1] + 1j * data[:, 2]
+        impedance[:, OUTPUT, injected] = data[:, 3] + 1j * data[:, 4]
+    return CommonMode(code, slope, frequency, impedance)
+
+
+def node_law(log, node):
+    c0 = read_value(log, f"c0_{node}_ff") * 1e-15
+    unit = read_value(log, f"unit_{node}_ff") * 1e-15
+    conductance = (read_value(log, f"g0_{node}_us") + read_value(log, f"g63_{node}_us")) / 2 * 1e-6
+    return Node(c0, unit, conductance)
+
+
+def characterise(folder, header, netlist, corner):
+    """Block benches at this corner: the cell's DC sweep, the node admittances, two noise runs."""
+    simulate(folder, "sweep", assemble(SWEEP, header, netlist))
+    sweep = read_sweep(folder / "mgtr_gm_dc_cm0.dat", folder / "mgtr_gm_dc_cm0_common.dat")
+
+    # g1 against the input common mode, from the sweeps at vcm +- 30 mV
+    low = read_sweep(folder / "mgtr_gm_dc_cmlo.dat").small_signal().g1
+    high = read_sweep(folder / "mgtr_gm_dc_cmhi.dat").small_signal().g1
+    slope = (high - low) / (2 * COMMON_STEP)
+
+    log = simulate(folder, "node_caps", assemble(NODE_CAPS, header, netlist))
+    nodes = {name: node_law(log, name) for name in ("pole", "nodea", "output")}
+
+    simulate(folder, "cell_noise", assemble(CELL_NOISE, header, netlist))
+    simulate(folder, "pole_noise", assemble(POLE_NOISE, header, netlist))
+    cell_noise = read_spectrum(folder / "mgtr_gm_noise.dat")
+    pole_noise = read_spectrum(folder / "rcpole_noise.dat")
+    return Parameters(corner, sweep, slope, nodes, cell_noise, pole_noise)
+
+
+def transistors(folder, header, netlist):
+    """The filter's own two-tone at its 100 MHz code, as the twotone bench runs it."""
+    log = simulate(folder, "twotone", assemble(TWOTONE, header, netlist))
+    code = read_value(log, "code")
+    figures = post.twotone(folder / "twotone.dat", F1, F2, WINDOW)
+    return int(code), figures
+
+
+def predict(parameters):
+    network = parameters.network()
+    code = parameters.common.code
+    amplitude = tone_amplitude(TONE_DBM)
+    result = network_model.im3(network, code, parameters.sweep, amplitude, F1, F2, parameters.common)
+    differential = network_model.im3(network, code, parameters.sweep, amplitude, F1, F2)
+    vn10 = network_model.input_noise(network, code, 10e6, parameters.noise_sources(10e6))
+    return result, differential["im3_dbc"], network_model.cutoff(network, code), vn10
+
+
+def run(folder, header, netlist, corner):
+    # the transistors' two-tone is the long run, so it goes alongside the block benches
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        twotone = pool.submit(transistors, folder, header, netlist)
+        parameters = characterise(folder, header, netlist, corner)
+        code = network_model.nearest_code(parameters.network(), TARGET)
+        common = common_mode(folder, header, netlist, code, parameters.slope)
+        parameters = replace(parameters, common=common)
+        (folder / "model_parameters.json").write_text(parameters.to_json())
+        model, differential, fc, vn10 = predict(parameters)
+        transistor_code, measured = twotone.result()
+    small = parameters.sweep.small_signal()
+    worst = max(model["cubics"].values(), key=lambda cubic: cubic.span)
+    return {
+        "model_code": code,
+        "twotone_code": transistor_code,
+        "model_fc_mhz": fc / 1e6,
+        "gm_ms": small.g1 * 1e3,
+        "g3_ms_per_v2": worst.g3 * 1e3,
+        "fit_span_v": worst.span,
+        "fit_residual_ua": worst.residual * 1e6,
+        "gm_cm_slope_ms_per_v": parameters.slope * 1e3,
+        "model_vn10_nv": vn10 * 1e9,
+        "model_im3_differential_dbc": differential,
+        "model_im3_dbc": model["im3_dbc"],
+        "twotone_im3_dbc": measured["im3_dbc"],
+        "im3_err_db": abs(model["im3_dbc"] - measured["im3_dbc"]),
+    }
+
+
+def report(values):
+    return "\n".join(
+        f"{name} = {value}" if isinstance(value, int) else figure_line(name, value)
+        for name, value in values.items()
+    )
+
+
+def main(argv=None):
+    argparse.ArgumentParser(
+        prog="python3 -m model.bench",
+        description="The behavioural model against the transistors' two-tone IM3 at one corner. "
+        "Reads SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_CORNER.",
+    ).parse_args(argv)
+
+    try:
+        names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER")
+        missing = [name for name in names if not os.environ.get(name)]
+        if missing:
+            raise ModelError(f"{', '.join(missing)} not set")
+        folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
+        header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
+        netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+        values = run(folder, header, netlist, os.environ["SIGNOFF_CORNER"])
+    except (ModelError, MeasureError, OSError) as error:
+        print(f"model.bench: {error}", file=sys.stderr)
+        return 1
+
+    print(report(values))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,2 @@
+.subckt bias a b
+.ends bias

@@ -1,0 +1,3 @@
+* cell, extracted by the project
+.subckt cell a b
+.ends cell

@@ -1,0 +1,356 @@
+import math
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model import bench, tracker
+from model import filter as network_model
+from model.cell import Cubic, ModelError, Sweep, read_sweep
+from model.filter import CELLS, NODE_A, OUTPUT, POLE, CommonMode, Filter, Node
+
+G1 = 5e-3
+BOLTZMANN = 1.380649e-23
+CASES = Path(__file__).parent / "cases"
+
+
+def cubic_sweep(g3, g1=G1, span=0.6, step=0.002, common=None):
+    swept = np.round(np.arange(-span, span + step / 2, step), 9)
+    return Sweep(swept, g1 * swept + g3 * swept**3, common)
+
+
+def textbook(g1, g3, amplitude):
+    # two tones of amplitude A on i = g1 v + g3 v^3: 3/4 g3 A^3 over g1 A + 9/4 g3 A^3
+    return 20 * math.log10(abs(0.75 * g3 * amplitude**3 / (g1 * amplitude + 2.25 * g3 * amplitude**3)))
+
+
+def write(path, rows, header=" v-sweep iout"):
+    path.write_text(header + "\n" + "".join(" ".join(f"{x: .8e}" for x in row) + "\n" for row in rows))
+    return path
+
+
+def prototype():
+    """A 100 MHz network with the prototype's nodes at code 14, close to the design's own."""
+    return Filter(
+        pole=Node(c0=4.44e-12, unit=0.42e-12, g=1 / 198.0),
+        node_a=Node(c0=2.69e-12, unit=0.235e-12, g=3.35e-4),
+        output=Node(c0=4.62e-12, unit=0.42e-12, g=5.37e-3),
+        gm=G1,
+    )
+
+
+# one cell, known answers
+
+@pytest.mark.parametrize("g3", [-0.6e-3, 0.6e-3, -0.15e-3])
+@pytest.mark.parametrize("amplitude", [0.1, 0.22, 0.27])
+def test_known_cubic_gives_textbook_im3(g3, amplitude):
+    cubic = Cubic(0.0, G1, 0.0, g3, span=2 * amplitude, residual=0.0)
+    product, tone = network_model.third_order(cubic, amplitude, amplitude)
+    model = 20 * math.log10(abs(product) / abs(G1 * amplitude + tone))
+    assert model == pytest.approx(textbook(G1, g3, amplitude), abs=0.01)
+
+
+def test_factor_two_in_g3_is_six_db():
+    cubic = Cubic(0.0, G1, 0.0, -0.3e-3, span=0.5, residual=0.0)
+    double = replace(cubic, g3=-0.6e-3)
+    small = abs(network_model.third_order(cubic, 0.1, 0.1)[0])
+    large = abs(network_model.third_order(double, 0.1, 0.1)[0])
+    assert 20 * math.log10(large / small) == pytest.approx(6.02, abs=0.01)
+
+
+def test_fit_recovers_a_known_cubic():
+    cubic = cubic_sweep(-0.6e-3).fit(0.4)
+    assert cubic.g1 == pytest.approx(G1, rel=1e-9)
+    assert cubic.g3 == pytest.approx(-0.6e-3, rel=1e-6)
+    assert abs(cubic.g2) < 1e-12
+    assert cubic.residual < 1e-12
+
+
+def test_fit_of_a_fifth_order_curve_reports_its_residual():
+    swept = np.round(np.arange(-0.6, 0.6001, 0.002), 9)
+    sweep = Sweep(swept, G1 * swept - 0.6e-3 * swept**3 - 1e-3 * swept**5)
+    assert sweep.fit(0.5).residual > 1e-6
+    assert sweep.fit(0.05).residual < 1e-10
+
+
+# signs
+
+def test_compressive_and_expansive_cubics_differ_by_half_a_turn():
+    compressive = Cubic(0.0, G1, 0.0, -0.6e-3, span=0.5, residual=0.0)
+    expansive = replace(compressive, g3=0.6e-3)
+    down, tone_down = network_model.third_order(compressive, 0.2, 0.2)
+    up, tone_up = network_model.third_order(expansive, 0.2, 0.2)
+    assert np.angle(down / up) == pytest.approx(math.pi, abs=1e-9)
+    assert tone_down < 0 < tone_up
+
+
+@pytest.mark.parametrize("first, second", [(-0.6e-3, 0.4e-3), (0.4e-3, -0.6e-3), (-0.6e-3, -0.4e-3)])
+def test_two_cells_add_as_phasors_in_either_order(first, second):
+    network, code, amplitude = prototype(), 14, tracker.tone_amplitude(-12)
+    linear = cubic_sweep(0.0)
+
+    def product(gm1, gfb):
+        sweeps = {name: linear for name in CELLS}
+        sweeps.update(gm1=cubic_sweep(gm1), gfb=cubic_sweep(gfb))
+        return network_model.im3(network, code, sweeps, amplitude, 45e6, 50e6)["low"]
+
+    alone = product(first, 0.0) + product(0.0, second)
+    assert product(first, second) == pytest.approx(alone, rel=1e-6)
+    assert product(second, first) == pytest.approx(product(0.0, first) + product(second, 0.0), rel=1e-6)
+
+
+def test_sign_of_g3_flips_the_filter_product():
+    network, code, amplitude = prototype(), 14, tracker.tone_amplitude(-12)
+    down = network_model.im3(network, code, cubic_sweep(-0.6e-3), amplitude, 45e6, 50e6)
+    up = network_model.im3(network, code, cubic_sweep(0.6e-3), amplitude, 45e6, 50e6)
+    assert down["im3_dbc"] == pytest.approx(up["im3_dbc"], abs=0.3)
+    assert abs(np.angle(down["low"] / up["low"])) == pytest.approx(math.pi, abs=0.05)
+
+
+def test_worst_product_in_both_orders():
+    network, code, amplitude = prototype(), 14, tracker.tone_amplitude(-12)
+    forward = network_model.im3(network, code, cubic_sweep(-0.6e-3), amplitude, 45e6, 50e6)
+    backward = network_model.im3(network, code, cubic_sweep(-0.6e-3), amplitude, 50e6, 45e6)
+    assert forward["im3_low_dbc"] != pytest.approx(forward["im3_high_dbc"], abs=0.1)
+    assert forward["im3_dbc"] == max(forward["im3_low_dbc"], forward["im3_high_dbc"])
+    assert backward["im3_low_dbc"] == pytest.approx(forward["im3_high_dbc"], abs=1e-9)
+    assert backward["im3_dbc"] == pytest.approx(forward["im3_dbc"], abs=1e-9)
+
+
+# common mode
+
+def test_common_mode_term_follows_its_known_answer():
+    # linear cells with a square-law common-mode current, and a flat 300 ohm from node A to
+    # itself: only Gm2 (input at node A) mixes, with node A's common mode from Gm1 and Gfb
+    network, code, amplitude, f1, f2 = prototype(), 14, tracker.tone_amplitude(-12), 45e6, 50e6
+    h2, slope, ohms = -0.7e-3, 5.6e-3, 300.0
+    swept = np.round(np.arange(-0.6, 0.6001, 0.002), 9)
+    sweep = Sweep(swept, G1 * swept, h2 * swept**2)
+    frequency = np.geomspace(1e6, 1e9, 61)
+    impedance = np.zeros((61, 3, 3), dtype=complex)
+    impedance[:, NODE_A, NODE_A] = ohms
+    common = CommonMode(code, slope, frequency, impedance)
+
+    one = {k: amplitude * v for k, v in network_model.cell_inputs(network, code, f1).items()}
+    two = {k: amplitude * v for k, v in network_model.cell_inputs(network, code, f2).items()}
+    at_sum = ohms * h2 * (one["gm1"] ** 2 + one["gfb"] ** 2) / 2
+    at_difference = ohms * h2 * (one["gm1"] * np.conj(two["gm1"]) + one["gfb"] * np.conj(two["gfb"]))
+    current = slope / 2 * (at_sum * np.conj(two["gm2"]) + at_difference * one["gm2"])
+    expected = network.impedances(2 * f1 - f2, code)[OUTPUT, OUTPUT] * current
+
+    base = network_model.im3(network, code, sweep, amplitude, f1, f2, common)["low"]
+    assert base == pytest.approx(expected, rel=1e-6)
+    flipped = replace(common, slope=-slope)
+    assert network_model.im3(network, code, sweep, amplitude, f1, f2, flipped)["low"] == pytest.approx(-base)
+    doubled = replace(common, impedance=2 * impedance)
+    assert network_model.im3(network, code, sweep, amplitude, f1, f2, doubled)["low"] == pytest.approx(2 * base)
+    assert abs(network_model.im3(network, code, sweep, amplitude, f1, f2)["low"]) < 1e-9 * abs(base)
+
+
+def test_common_mode_at_another_code_is_refused():
+    network = prototype()
+    common = CommonMode(13, 5.6e-3, np.geomspace(1e6, 1e9, 4), np.zeros((4, 3, 3), dtype=complex))
+    with pytest.raises(ModelError, match="code 13"):
+        network_model.im3(network, 14, cubic_sweep(-0.6e-3), 0.2, 45e6, 50e6, common)
+
+
+# linear network
+
+def test_butterworth_biquad_cuts_off_at_its_natural_frequency():
+    # g_A = 0 and a far pole: H = gm²/(s² C² + s C G_B + gm²), Q = gm/G_B
+    gm, capacitance = 5e-3, 10e-12
+    network = Filter(
+        pole=Node(c0=1e-18, unit=0.0, g=1 / 200.0),
+        node_a=Node(c0=capacitance, unit=0.0, g=0.0),
+        output=Node(c0=capacitance, unit=0.0, g=gm * math.sqrt(2)),
+        gm=gm,
+    )
+    natural = gm / (2 * math.pi * capacitance)
+    assert network_model.cutoff(network, 0, reference=1e6) == pytest.approx(natural, rel=1e-3)
+
+
+def test_cutoff_falls_with_code_and_the_nearest_code_is_picked():
+    network = prototype()
+    cutoffs = network_model.cutoffs(network)
+    assert np.all(np.diff(cutoffs) < 0)
+    for code in (10, 30):
+        above = (cutoffs[code] + cutoffs[code - 1]) / 2 - 1e3
+        below = (cutoffs[code] + cutoffs[code + 1]) / 2 + 1e3
+        assert network_model.nearest_code(network, above) == code
+        assert network_model.nearest_code(network, below) == code
+
+
+def test_pole_noise_refers_to_its_resistor():
+    # R1 in series with a noiseless source: the short-circuit current 4kT·R1/(Rs + R1)² per
+    # side, referred to the open-circuit source, is 4kT·R1 per side at every frequency
+    resistor, temperature = 150.0, 300.0
+    network = prototype()
+    density = 2 * 4 * BOLTZMANN * temperature * resistor / (resistor + 48.0) ** 2
+    network = replace(network, pole=replace(network.pole, g=1 / (resistor + 48.0)))
+    for frequency in (1e6, 10e6, 200e6):
+        referred = network_model.input_noise(network, 14, frequency, {POLE: density})
+        assert referred == pytest.approx(math.sqrt(2 * 4 * BOLTZMANN * temperature * resistor), rel=1e-9)
+
+
+def test_tone_level():
+    assert tracker.tone_amplitude(-12) == pytest.approx(0.2247, abs=1e-4)
+    assert tracker.tone_amplitude(-6) / tracker.tone_amplitude(-12) == pytest.approx(10 ** (6 / 20))
+
+
+# bad inputs
+
+def test_sweep_file_is_read(tmp_path):
+    rows = [(v, G1 * v) for v in np.arange(-0.6, 0.601, 0.01)]
+    sweep = read_sweep(write(tmp_path / "sweep.dat", rows))
+    assert sweep.small_signal().g1 == pytest.approx(G1, rel=1e-6)
+
+
+def test_truncated_sweep_fails(tmp_path):
+    rows = [(v, G1 * v) for v in np.arange(-0.6, 0.601, 0.01)]
+    path = write(tmp_path / "sweep.dat", rows)
+    path.write_text(path.read_text()[:-20])
+    with pytest.raises(ModelError, match="truncated"):
+        read_sweep(path)
+
+
+def test_sweep_that_stops_short_fails_the_fit(tmp_path):
+    rows = [(v, G1 * v) for v in np.arange(-0.6, 0.2, 0.01)]
+    sweep = read_sweep(write(tmp_path / "sweep.dat", rows))
+    with pytest.raises(ModelError, match="the fit needs"):
+        sweep.fit(0.5)
+
+
+@pytest.mark.parametrize(
+    "garble, message",
+    [
+        (lambda text: text.replace("e-03", "e-O3", 1), "not numeric"),
+        (lambda text: text.replace("\n", "\n 1.0\n", 1), "columns"),
+        (lambda text: "\n".join(text.splitlines()[:1] + text.splitlines()[1:][::-1]) + "\n", "does not increase"),
+        (lambda text: text.replace("iout", "1.0"), "header"),
+        (lambda text: "", "empty"),
+    ],
+)
+def test_garbled_sweep_fails(tmp_path, garble, message):
+    rows = [(v, G1 * v) for v in np.arange(-0.6, 0.601, 0.01)]
+    path = write(tmp_path / "sweep.dat", rows)
+    path.write_text(garble(path.read_text()))
+    with pytest.raises(ModelError, match=message):
+        read_sweep(path)
+
+
+def test_common_current_on_another_axis_fails(tmp_path):
+    rows = [(v, G1 * v) for v in np.arange(-0.6, 0.601, 0.01)]
+    path = write(tmp_path / "sweep.dat", rows)
+    common = write(tmp_path / "common.dat", [(v, 0.0) for v in np.arange(-0.5, 0.501, 0.01)])
+    with pytest.raises(ModelError, match="axis"):
+        read_sweep(path, common)
+
+
+def test_missing_bench_file_fails(tmp_path):
+    with pytest.raises(ModelError, match="cannot read bench"):
+        bench.assemble(tmp_path / "nokit.sp", tmp_path / "header.sp", tmp_path / "cells.spice")
+
+
+def test_bench_with_a_missing_include_fails(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\n.include missing.sp\n.end\n")
+    with pytest.raises(ModelError, match="missing"):
+        bench.assemble(deck, tmp_path / "header.sp", tmp_path / "cells.spice")
+
+
+def test_assembled_deck_drops_the_listed_cells_only():
+    text = bench.assemble(bench.SWEEP, Path("/h.sp"), Path("/n.spice"))
+    lines = text.splitlines()
+    assert lines[1:3] == [".include /h.sp", ".include /n.spice"]
+    assert not any("design/" in line for line in lines)
+    text = bench.assemble(bench.CM_IMPEDANCE, Path("/h.sp"), Path("/n.spice"))
+    assert any(line.endswith("design/tracker.spice") for line in text.splitlines())
+
+
+def test_code_line_is_set_once():
+    text = bench.CM_IMPEDANCE.read_text()
+    assert "set code = 37" in bench.set_code(text, 37)
+    with pytest.raises(ModelError, match="set code"):
+        bench.set_code(text.replace("set code = ", "set kode = "), 37)
+    with pytest.raises(ModelError, match="set code"):
+        bench.set_code(text + "\nset code = 3\n", 37)
+
+
+def test_garbled_table_fails(tmp_path):
+    path = tmp_path / "cm.dat"
+    path.write_text(" frequency a b c d\n1e6 1 2 3 4\n2e6 1 2 3\n")
+    with pytest.raises(ModelError, match="columns"):
+        bench.read_table(path, 4)
+    path.write_text(" frequency a b c d\n1e6 1 2 3 4\n2e6 1 2 3 4")
+    with pytest.raises(ModelError, match="cut short"):
+        bench.read_table(path, 4)
+
+
+def test_missing_figure_in_a_log_fails():
+    with pytest.raises(ModelError, match="no c0_nodea_ff"):
+        bench.node_law("c0_pole_ff = 1\n", "nodea")
+
+
+def test_parameters_round_trip_and_refuse_a_missing_node():
+    frequency = np.geomspace(1e6, 1e9, 5)
+    spectrum = tracker.Spectrum(frequency, np.full(5, 1e-11))
+    network = prototype()
+    nodes = {"pole": network.pole, "nodea": network.node_a, "output": network.output}
+    common = CommonMode(14, 5e-3, frequency, np.ones((5, 3, 3), dtype=complex) * (1 + 2j))
+    sweep = cubic_sweep(-0.6e-3, common=np.zeros(601))
+    parameters = tracker.Parameters("tt", sweep, 5e-3, nodes, spectrum, spectrum, common)
+    again = tracker.from_json(parameters.to_json())
+    assert again.network() == parameters.network()
+    assert np.array_equal(again.common.impedance, common.impedance)
+    broken = parameters.to_json().replace('"nodea"', '"node_b"')
+    with pytest.raises(ModelError, match="nodea"):
+        tracker.from_json(broken)
+
+
+def test_bench_without_its_environment_fails(monkeypatch, capsys):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER"):
+        monkeypatch.delenv(name, raising=False)
+    assert bench.main([]) == 1
+    assert "not set" in capsys.readouterr().err
+
+
+def test_volterra_agrees_with_a_time_domain_run():
+    # the same network and cubic cells integrated in time; the products read by DFT over
+    # 400 ns after 200 ns of settling, coherent for 40, 45, 50 and 55 MHz. At -66 dBc the
+    # two agree within 0.07 dB; at -46 dBc (g3 ten times larger) the time-domain run reads
+    # 0.7 dB higher, from fifth-order terms that the Volterra series leaves out
+    from scipy.integrate import solve_ivp
+
+    network, code, amplitude, f1, f2 = prototype(), 14, tracker.tone_amplitude(-12), 45e6, 50e6
+    g3 = -0.07e-3
+    model = network_model.im3(network, code, cubic_sweep(g3), amplitude, f1, f2)
+
+    capacitance = [node.c0 + code * node.unit for node in (network.pole, network.node_a, network.output)]
+    gm = network.gm
+
+    def cell(v):
+        return gm * v + g3 * v**3
+
+    def slope(t, x):
+        source = amplitude * (math.cos(2 * math.pi * f1 * t) + math.cos(2 * math.pi * f2 * t))
+        pole, node_a, output = x
+        return [
+            network.pole.g * (source - pole) / capacitance[0],
+            (cell(pole) + cell(-output) - network.node_a.g * node_a) / capacitance[1],
+            (cell(node_a) + cell(-output) + gm * output - network.output.g * output) / capacitance[2],
+        ]
+
+    time = np.arange(0, 4000) * 0.1e-9 + 200e-9
+    run = solve_ivp(
+        slope, (0, time[-1]), [0, 0, 0], t_eval=time, max_step=0.2e-9, rtol=1e-9, atol=1e-12, method="DOP853"
+    )
+    output = run.y[2]
+
+    def phasor(frequency):
+        return 2 * np.mean(output * np.exp(-2j * math.pi * frequency * time))
+
+    low = 20 * math.log10(abs(phasor(2 * f1 - f2)) / abs(phasor(f1)))
+    high = 20 * math.log10(abs(phasor(2 * f2 - f1)) / abs(phasor(f2)))
+    assert model["im3_low_dbc"] == pytest.approx(low, abs=0.2)
+    assert model["im3_high_dbc"] == pytest.approx(high, abs=0.2)

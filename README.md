@@ -56,7 +56,8 @@ and start-up by 6 ns at ss, 1.98 V, -20 C.
 What is still open, and why, stands on the pending list that `signoff run` prints. The Design
 notes keep each failure with its cause and fix, and the Design review keeps the review
 findings with the runs that cover them (both in doc/). The layout is described in
-Transconductor layout (doc/).
+Transconductor layout (doc/), and the Datasheet (doc/) is the reference manual for a user of the
+filter.
 
 ![mgtr_gm layout](doc/mgtr_gm_layout.png)
 
@@ -93,6 +94,8 @@ sign-off; SIGNOFF OPEN means that everything that failed is on the pending list.
 | `make crossings` | the corner crossings, once outside CI (crossings/tracker_crossings.toml) |
 | `make cell-sweep` | the transconductor's DC sweep and static IM3 at the three corners |
 | `make gds extracted plot` | draws the core into build/gds, extracts it with its fingers merged, and renders doc/mgtr_gm_layout.png |
+| `make response` | the response bench at the codes nearest 50, 100 and 150 MHz at the three corners, once outside CI (doc/tools/curves.toml), drawn into doc/response.png |
+| `make datasheet` | regenerates the tables of the Datasheet (doc/) from the run folders of the last `make signoff` |
 
 `make setup test` is the test command that CI runs.
 
@@ -112,6 +115,7 @@ sign-off; SIGNOFF OPEN means that everything that failed is on the pending list.
 | capbank6_im3 (no row) | node A's bank alone, fed from 200 ohm per side, 45 and 50 MHz at 0.27 V per tone | im3_dbc msb_plate_min_v msb_plate_max_v |
 | mgtr_gm_dc (no row) | one cell's DC transfer at its input common mode of vcm and vcm ± 30 mV, outputs held at vcm | gm and static two-tone IM3 at 0.22 and 0.27 V per tone, from measure.sweep |
 | technique (command) | a netlist copy with vct tied to vss, recoded to the original's cutoff, two-tone on both | im3_gain_db recode_err_pct |
+| response (no row, doc/tools/curves.toml) | every code's -3 dB point, then the response of the codes nearest 50, 100 and 150 MHz into code*.dat | code50 code100 code150 |
 
 Sources are 50 ohm per side with the common mode copied from vcm, code pins are driven
 through 1 kohm, and each output is loaded with 1 pF. Every bench from an operating point

@@ -190,6 +190,31 @@ must give about 4.5 mS, which takes 2.9 to 3.1 mA per cell (23 to 24.4 mW for th
 against the 22 mW row) or a Gm of 4.3 mS. The starved CT also acts as a current source whose
 noise reaches the output, 10.7 nV/rtHz at ff_hot. The row stays open with 2.1 dB.
 
+## Common mode in the filter's IM3
+
+The first behavioural model took each cell as a purely differential cubic, fitted from its DC
+sweep, and put it through the filter's node transfer functions. It predicted -45.7 dBc at tt
+against the transistors' -39.8 dBc, and was 6 to 7 dB optimistic at every corner, with the
+lower and upper products 4 dB apart in both. The cause is the common mode. The ST pairs are
+pseudo-differential, so each cell's common-mode output current grows as -0.70 mA/V² times the
+square of its differential input (the mgtr_gm_dc sweep at tt). That current at 2f1 and at
+f1 - f2 meets about 300 Ω per side at node A near 95 MHz and 220 Ω at 5 MHz
+(benches/cm_impedance.sp at code 14, tt), because the common-mode loops are too slow to hold
+the node at 2f1. The cell's Gm moves by 5.6 mS/V with its input common mode (the sweeps at
+vcm ± 30 mV), so node A's common mode modulates Gm2, and the output's modulates Gfb and Gd.
+That product alone gives about -42 dBc at the upper product, larger than the cells' own g3.
+
+The model now carries that path, with h2, dGm/dvcm and the common-mode impedances each from a
+block bench (Behavioural model, The common-mode path). It meets the model row within
+0.02 to 1.27 dB at the three corners (`signoff sim signoff/tracker.toml model --samples 0`,
+extracted core).
+
+For the design this means that the filter's IM3 is set as much by the common mode at 2f1 as
+by the cells' g3, and it also explains why holding the ST off changes IM3 by only 1.7 dB on
+the technique bench. A lower common-mode impedance at node A and the output near 100 MHz, a
+smaller h2, or a Gm that depends less on the input common mode would each lower IM3. None of
+these was tried, and the technique row stays open (above).
+
 ## Fixed part of the banks
 
 Each bank follows C(k) = Cu·(N0 + k) per side, where N0 counts the fixed MIM, the residue of

@@ -1,0 +1,117 @@
+# Behavioural model
+
+The behavioural model (model/, Python with numpy and scipy) predicts the filter's two-tone IM3
+against tone level, the cutoff of every code and the input-referred noise against frequency in
+about a second. It takes every parameter from block benches that run through signoff at the
+corner being judged, on the same netlists as the filter's rows (the extracted mgtr_gm core,
+the other blocks as schematics). The model bench compares it with the transistors' own
+two-tone at each corner, and the row model_im3 holds the difference to 3 dB.
+
+## Equations
+
+The filter is three differential nodes: the pole node after R1, node A and the output. Each
+node has a per-side capacitance that follows the bank law C(k) = c0 + k·Cu and a per-side
+conductance g. With the differential current I = i(outp) − i(outn) that a cell delivers, the
+node equations are
+
+| node | equation |
+|---|---|
+| pole | (s·C1(k) + G1)·v1 = G1·vs |
+| A | (s·CA(k) + gA)·vA = Gm1(v1) + Gfb(−vout) |
+| output | (s·CB(k) + gB)·vout = Gm2(vA) + [Gd(−vout) + gm·vout] |
+
+where vs is the source's open-circuit differential voltage and G1 = 1/(Rs + R1). gB holds the
+damping cell's own transconductance, as the node_caps bench reads it, so only Gd's nonlinear
+part appears in the last line. The linear part is the matrix M(s) of model.filter.Filter, and
+H(s) = vout/vs = G1·[M⁻¹]out,pole. The cutoff of a code is the last falling crossing of
+|H(f)| with 3 dB below |H(10 MHz)|, as in the tracking bench.
+
+Each transconductor is the polynomial i = g0 + g1·v + g2·v² + g3·v³, fitted by least squares
+to the cell's DC sweep over the span that its own input covers, the two-tone peak |V1| + |V2|
+from the linear solution. Gm1 sees about 0.38 V, Gfb and Gd 0.40 V and Gm2 0.51 V at −12 dBm
+and tt. The fit's rms residual is printed (0.40 µA over ±0.51 V at tt). A single fit over
+±0.54 V would overstate g3 by 8 % at the Gm1 swing, which is why each cell gets its own span.
+
+IM3 is the third-order Volterra term. Each cell's input phasors V1, V2 at f1 and f2 give a
+current (3/4)·g3·V1²·V2* at 2f1 − f2, which reaches the output through [M⁻¹]out,node of the node
+that the cell drives, with its phase. The second-order terms of g2 are carried the same way
+(zero to within the fit for the symmetric cell). The tones carry their own third-order
+compression, (3/4)·g3·(|V1|² + 2|V2|²)·V1. The figure is the worse of the lower product against
+f1 and the upper product against f2, as the twotone bench reads it.
+
+## The common-mode path
+
+The secondary pairs are pseudo-differential, so a cell puts out a common-mode current
+h2·v² per side as well as its differential current, and its g1 follows its input common mode
+with a slope dg1/dvcm. The common-mode current at 2f1 and at f1 − f2 raises a common-mode
+voltage at node A and at the output, through the common-mode impedances of the filter with
+every common-mode loop closed. That voltage moves the g1 of the cells whose inputs sit on the
+node (Gm2 on node A, Gfb and Gd on the output), which mixes with the tones into
+
+    I(2f1 − f2) = (1/2)·(dg1/dvcm)·[Vcm(2f1)·V2* + Vcm(f1 − f2)·V1]
+
+at each cell. At tt, with about 300 Ω of common-mode impedance per side at node A near 95 MHz
+and 220 Ω at 5 MHz, this term is larger than the cells' own g3, and leaving it out makes the
+model 6 to 7 dB optimistic at every corner (table below). The common-mode loops hold the
+node's common mode at DC, but their bandwidth is not enough to hold it at 2f1.
+
+## Parameters
+
+| parameter | bench (run by the model bench) | what is taken |
+|---|---|---|
+| g1, g2, g3 | benches/blocks/mgtr_gm_dc.sp, one cell with its own bias_mirror, outputs held at vcm, sweep ±1.2 V differential at vcm | least-squares cubic over each cell's span; small-signal g1 over ±50 mV |
+| h2 | the same sweep's common-mode output current | least-squares quadratic over each cell's span |
+| dg1/dvcm | the same deck's sweeps at vcm ± 30 mV | small-signal g1 at each, over 60 mV |
+| c0, Cu, g of each node | benches/node_caps.sp, the whole filter with each node driven differentially at 10 MHz and codes 0 and 63 | imaginary and real part of the node admittance; g is the mean of the two codes |
+| common-mode impedances | benches/cm_impedance.sp, the whole filter at the model's own 100 MHz code, common-mode current into each side of node A and of the output, 1 MHz to 1 GHz | common-mode voltage of both nodes per ampere |
+| cell noise | benches/blocks/mgtr_gm_noise.sp, one cell with its inputs at vcm, outputs into 10 Ω noiseless | differential output current density, 1 MHz to 1 GHz |
+| R1 noise | benches/blocks/rcpole_noise.sp, rcpole with 50 Ω noiseless source resistors, output shorted | differential short-circuit current density |
+
+The pole node's conductance gives R1 back (198 Ω for Rs + R1 at tt). Noise is summed as
+uncorrelated currents: R1 at the pole node, two cells at node A and two at the output, each
+cell with its own bias_mirror. The model bench writes every parameter into
+model_parameters.json in its run folder, which the curve targets read. Nothing is taken from
+the transistors' two-tone run, which the bench makes only to compare.
+
+## Agreement with the transistors
+
+`signoff sim signoff/tracker.toml model --samples 0`, extracted core. The model picks its own
+100 MHz code from its cutoffs, and the twotone bench picks its code by the AC search.
+
+| corner | model code | twotone code | model IM3 | without the common-mode path | transistors | im3_err_db | model noise at 10 MHz | noise row |
+|---|---|---|---|---|---|---|---|---|
+| tt | 15 | 14 | -38.97 dBc | -45.68 dBc | -39.84 dBc | 0.87 | 6.85 nV/rtHz | 7.02 |
+| ss_cold | 12 | 11 | -39.68 dBc | -46.79 dBc | -40.96 dBc | 1.27 | 6.33 nV/rtHz | 6.28 |
+| ff_hot | 17 | 17 | -38.48 dBc | -44.42 dBc | -38.49 dBc | 0.02 | 7.00 nV/rtHz | 7.94 |
+
+The model's cutoff runs 1 to 2 % above the transistors' (102.3 against 101.0 MHz at code 14,
+tt), so at tt and ss_cold it takes the next code. Its noise is 12 % low at ff_hot. The cell
+noise bench gives each cell its own bias_mirror, while the filter shares one among four
+cells, and the cancellers and the node-to-gate capacitors of the top level are not in the
+cell bench. The noise row is judged on the transistors alone.
+
+## Curves
+
+The curve targets read the parameters of the last `make signoff` (build/signoff/tracker/spec/model).
+
+`make im3-levels` reruns the twotone bench at tt at −24, −18, −15, −12, −9 and −6 dBm per tone
+(`python3 -m model.levels`), and `make iip3` draws doc/model_im3.png from the model at tt with
+those points on it:
+
+| dBm per tone | −24 | −18 | −15 | −12 | −9 | −6 |
+|---|---|---|---|---|---|---|
+| model IM3 (dBc) | −63.5 | −51.4 | −45.3 | −39.0 | −32.5 | −26.1 |
+| model IIP3 (dBm) | 7.7 | 7.7 | 7.6 | 7.5 | 7.2 | 7.1 |
+| transistors IM3 (dBc) | −65.1 | −52.8 | −46.5 | −39.8 | −32.7 | −27.6 |
+
+`make cutoff-curve` draws doc/model_cutoff.png and `make noise-curve` doc/model_noise.png
+from the three corners.
+
+## Limits
+
+The Volterra series stops at third order. A time-domain run of the same network with cubic
+cells (tests/test_model.py) agrees within 0.07 dB at −66 dBc, and reads 0.7 dB higher than the
+series at −46 dBc, where fifth-order regrowth through the loop begins to count. Mismatch
+between the four cells and the banks' own nonlinearity (R19, 28 dB below the row) are not
+modelled, and the cells' g1 is taken at DC, so the cell's own phase at f0 shows only through
+the cutoff error above.
