@@ -64,8 +64,10 @@ if settle_us < 0
   let settle_us = 0
 end
 
+* a wrong end state is a failure of the cell, so its line does not start with "Error:",
+* which would void the run instead of failing the row
 if off_state > 0
-  echo "Error: the cell ends away from its operating point: output $&cm_end, vcm $&vcm_end, vct $&ct_end"
+  echo "no figure: the cell ends away from its operating point: output $&cm_end, vcm $&vcm_end, vct $&ct_end"
 else
   echo "settle_us = $&settle_us"
 end

@@ -76,9 +76,10 @@ design that answers each. Severity is the reviewers'. A run named here is a row 
      - Signed errors would pass the model agreement and recoding rows.
      - serious
      - recode_err_pct is printed as an absolute value and im3_gain_db as the copy's IM3
-       less the original's, each tested with errors of either sign. The model bench will
-       print im3_err_db as an absolute value.
-     - tests/test_technique.py; model bench pending.
+       less the original's, each tested with errors of either sign. The model bench prints
+       im3_err_db as the absolute difference of the model's and the transistors' IM3.
+     - tests/test_technique.py and tests/test_model.py (an error of either sign); row
+       model_im3.
    * - R8
      - At ss_cold node A sat 0.35 V under vcm and Gm2's tail at 26 mV, and every ss_cold row
        was taken there. The pseudo-differential ST passes common mode, so node A, Gm2, node B

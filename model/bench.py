@@ -207,6 +207,11 @@ def predict(parameters):
     return result, differential["im3_dbc"], network_model.cutoff(network, code), vn10
 
 
+def im3_error(model, measured):
+    """The model row's figure: the size of the difference, whichever side the model errs on."""
+    return abs(model - measured)
+
+
 def run(folder, header, netlist, corner):
     # the transistors' two-tone is the long run, so it goes alongside the block benches
     with ThreadPoolExecutor(max_workers=2) as pool:
@@ -233,7 +238,7 @@ def run(folder, header, netlist, corner):
         "model_im3_differential_dbc": differential,
         "model_im3_dbc": model["im3_dbc"],
         "twotone_im3_dbc": measured["im3_dbc"],
-        "im3_err_db": abs(model["im3_dbc"] - measured["im3_dbc"]),
+        "im3_err_db": im3_error(model["im3_dbc"], measured["im3_dbc"]),
     }
 
 

@@ -308,6 +308,11 @@ def test_parameters_round_trip_and_refuse_a_missing_node():
         tracker.from_json(broken)
 
 
+@pytest.mark.parametrize("model, measured", [(-36.0, -40.0), (-40.0, -36.0)])
+def test_model_error_is_its_size_on_either_side(model, measured):
+    assert bench.im3_error(model, measured) == pytest.approx(4.0)
+
+
 def test_bench_without_its_environment_fails(monkeypatch, capsys):
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER"):
         monkeypatch.delenv(name, raising=False)

@@ -96,6 +96,8 @@ sign-off; SIGNOFF OPEN means that everything that failed is on the pending list.
 | `make gds extracted plot` | draws the core into build/gds, extracts it with its fingers merged, and renders doc/mgtr_gm_layout.png |
 | `make response` | the response bench at the codes nearest 50, 100 and 150 MHz at the three corners, once outside CI (doc/tools/curves.toml), drawn into doc/response.png |
 | `make datasheet` | regenerates the tables of the Datasheet (doc/) from the run folders of the last `make signoff` |
+| `make im3-levels iip3` | the twotone bench at tt at six tone levels, then the model's IM3 against tone level with those points (doc/model_im3.png) |
+| `make cutoff-curve noise-curve` | the model's cutoff against code and noise against frequency at the three corners (doc/model_cutoff.png, doc/model_noise.png) |
 
 `make setup test` is the test command that CI runs.
 
@@ -115,6 +117,7 @@ sign-off; SIGNOFF OPEN means that everything that failed is on the pending list.
 | capbank6_im3 (no row) | node A's bank alone, fed from 200 ohm per side, 45 and 50 MHz at 0.27 V per tone | im3_dbc msb_plate_min_v msb_plate_max_v |
 | mgtr_gm_dc (no row) | one cell's DC transfer at its input common mode of vcm and vcm ± 30 mV, outputs held at vcm | gm and static two-tone IM3 at 0.22 and 0.27 V per tone, from measure.sweep |
 | technique (command) | a netlist copy with vct tied to vss, recoded to the original's cutoff, two-tone on both | im3_gain_db recode_err_pct |
+| model (command) | the behavioural model's block benches (mgtr_gm_dc, node_caps, cm_impedance, mgtr_gm_noise, rcpole_noise), its prediction, and the twotone bench for comparison | im3_err_db, with the model's and the transistors' IM3 |
 | response (no row, doc/tools/curves.toml) | every code's -3 dB point, then the response of the codes nearest 50, 100 and 150 MHz into code*.dat | code50 code100 code150 |
 
 Sources are 50 ohm per side with the common mode copied from vcm, code pins are driven
@@ -124,4 +127,5 @@ pair's sources against its replica's, and voids its run if a self-biased branch 
 current or a servo at the supply, a node's common mode is more than 50 mV from vcm, or a main
 pair's sources are more than 30 mV from its replica's.
 The Python in measure/ (coherent DFT, IM3, selectivity, static IM3 from a DC sweep, the netlist copy with the secondary
-pair held off) needs numpy; its tests need pytest.
+pair held off) needs numpy. The behavioural model in model/ (Behavioural model, in doc/) needs
+numpy and scipy, its curves and the datasheet's plots matplotlib, and the tests pytest.

@@ -197,23 +197,27 @@ sweep, and put it through the filter's node transfer functions. It predicted -45
 against the transistors' -39.8 dBc, and was 6 to 7 dB optimistic at every corner, with the
 lower and upper products 4 dB apart in both. The cause is the common mode. The ST pairs are
 pseudo-differential, so each cell's common-mode output current grows as -0.70 mA/V² times the
-square of its differential input (the mgtr_gm_dc sweep at tt). That current at 2f1 and at
-f1 - f2 meets about 300 Ω per side at node A near 95 MHz and 220 Ω at 5 MHz
-(benches/cm_impedance.sp at code 14, tt), because the common-mode loops are too slow to hold
-the node at 2f1. The cell's Gm moves by 5.6 mS/V with its input common mode (the sweeps at
-vcm ± 30 mV), so node A's common mode modulates Gm2, and the output's modulates Gfb and Gd.
-That product alone gives about -42 dBc at the upper product, larger than the cells' own g3.
+square of its differential input (the mgtr_gm_dc sweep at tt). That current at f1 - f2 and
+at 2f1 meets about 220 Ω per side at node A at 5 MHz and 300 Ω near 95 MHz
+(benches/cm_impedance.sp at code 14, tt). The cell's Gm moves by 5.6 mS/V with its input
+common mode (the sweeps at vcm ± 30 mV), so node A's common mode modulates Gm2, and the
+output's modulates Gfb and Gd. That product alone gives about -42 dBc at the upper product,
+larger than the cells' own g3. Most of it comes from the 5 MHz beat, which the common-mode
+loops should hold but do not hold well enough. In the model at tt, removing the common-mode
+impedance below 20 MHz lowers IM3 from -39.0 to -46.7 dBc, removing it above 20 MHz changes
+IM3 by 0.1 dB, and removing the output node's common mode alone gives -42.7 dBc.
 
 The model now carries that path, with h2, dGm/dvcm and the common-mode impedances each from a
 block bench (Behavioural model, The common-mode path). It meets the model row within
 0.02 to 1.27 dB at the three corners (`signoff sim signoff/tracker.toml model --samples 0`,
 extracted core).
 
-For the design this means that the filter's IM3 is set as much by the common mode at 2f1 as
-by the cells' g3, and it also explains why holding the ST off changes IM3 by only 1.7 dB on
-the technique bench. A lower common-mode impedance at node A and the output near 100 MHz, a
-smaller h2, or a Gm that depends less on the input common mode would each lower IM3. None of
-these was tried, and the technique row stays open (above).
+For the design this means that the filter's IM3 is set as much by the common mode at the
+beat frequency as by the cells' g3, which may also be why holding the ST off changes IM3 by
+only 1.7 dB on the technique bench. More common-mode loop gain at 5 MHz (halving the
+impedance gives -42.3 dBc in the model), a smaller h2, or a Gm that depends less on its input
+common mode would each lower IM3. None of these was tried on the transistors, and the
+technique row stays open (above).
 
 ## Fixed part of the banks
 
@@ -380,3 +384,57 @@ by the ramp, as at ff_hot, because the supply passes 1.62 V at 8.2 us and still 
 10 us, and the slower common-mode loop of the slow corner takes 0.37 us longer than at ff_hot. No block stopped
 working at any crossing. Every node held its common mode within 7.4 mV of vcm, and the
 100 MHz code stayed within 2.2 %.
+
+## Planted faults
+
+Three slips that a designer could make are planted by the [[fault]] entries of
+signoff/mgtr_gm.toml and signoff/tracker.toml. Each is a patch under tests/faults/ that signoff
+applies to a copy of the project before the entry's build, and each must turn an item that
+passes on the clean design into a failing one. Figures are given as tt / ss_cold / ff_hot.
+
+| fault | slip | build | fails | with the fault | clean |
+|---|---|---|---|---|---|
+| startup_path_removed | start-up devices xsup, xsus and xsu left out of the schematic and of the layout script, so LVS still matches | make gds extracted | mgtr_gm spec:startup | no figure / no figure / 1.84 us (vct 0.38 and 0.33 V at the end of the run against 1.55 and 1.46 V at the operating point) | 1.27 / 1.84 / 1.84 us |
+| ct_gate_on_vbn | gates of the control transistors xct1 and xct2 on vbn in place of vct, in the schematic and in the layout script | make gds extracted | tracker spec:im3 | -36.1 / -32.4 / -36.8 dBc | -39.8 / -41.0 / -38.5 dBc |
+| load_source_on_lp | source of the load xml2 drawn on lp in place of ln, in the layout script only | make gds | mgtr_gm lvs | unmatched nets lp and ln | match |
+
+`signoff run signoff/mgtr_gm.toml --only faults` reported both of its faults caught (faults
+2 of 2 passed, 299 s), and `signoff run signoff/tracker.toml --only faults` reported
+ct_gate_on_vbn caught (1 of 1 passed, 1042 s). Both ran from the project's root with -j 3
+and their output folder outside build/. The clean items came from the same runs. The clean
+spec check of tracker ran every row, passed 15 of 17 items and left open only the two
+pending rows technique and im3_mismatch.
+
+Without its start-up path the self-bias loop ends the run at tt and ss_cold with vct far
+below its operating point, so the bench prints no figure. At ff_hot the cell starts within
+the ramp as before. The bench's line for a wrong end state does not start with "Error:",
+because signoff takes such a line as a broken simulation and voids the run, and a voided run
+is no catch.
+
+With the CT gates on vbn the secondary pair is starved. On the cell's DC sweep (`signoff
+sim signoff/tracker.toml mgtr_gm_dc --corner tt,ss_cold,ff_hot --samples 0`, extracted core)
+Gm falls and the static IM3 at 0.22 and 0.27 V per tone rises most at ss_cold:
+
+| case | Gm (mS) | IM3 tt (dBc) | IM3 ss_cold (dBc) | IM3 ff_hot (dBc) |
+|---|---|---|---|---|
+| clean | 4.99 / 5.31 / 4.64 | -44.8 / -40.7 | -43.6 / -39.6 | -44.8 / -40.7 |
+| ct_gate_on_vbn | 4.06 / 3.99 / 3.94 | -39.3 / -35.2 | -35.0 / -31.3 | -41.5 / -37.4 |
+
+Other slips were screened on copies before this one was chosen. The cell's figures are from
+its DC sweep on the schematic, and the filter's from the twotone bench
+(`signoff sim signoff/tracker.toml twotone --corner C --samples 0`) on the extracted core
+with the slip drawn too:
+
+| slip | cell Gm tt (mS) | cell IM3 at 0.22 V, tt / ss_cold (dBc) | filter IM3 (dBc) |
+|---|---|---|---|
+| ST at l = 0.15, the CT's length | 8.44 | -39.4 / -37.7 | -50.1 at tt, ss_cold voided with a node more than 50 mV from vcm |
+| degeneration of two strips in parallel (162 Ω) | 6.06 | -43.9 / -43.0 | -41.5 at ss_cold, tt and ff_hot voided with a main pair off its replica |
+| ST of 2 fingers in place of 4 | 3.41 | -45.0 / -44.0 | -38.4 / -39.4 / -37.5 |
+| ST of 5 fingers, or at l = 0.35 or 0.3 | not run | not run | -40.9, -41.5 and -41.7 at ss_cold |
+
+The cell's static IM3 is a poor guide to the filter's. The ST at l = 0.15 made the cell 5.4 dB
+worse at tt and the filter 10 dB better, so a slip aimed at the im3 row has to be confirmed on
+the twotone bench.
+
+Not run with any fault: DRC of the faulted layouts, the other rows of either configuration,
+mismatch samples and the crossings.

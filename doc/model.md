@@ -50,10 +50,10 @@ node (Gm2 on node A, Gfb and Gd on the output), which mixes with the tones into
 
     I(2f1 − f2) = (1/2)·(dg1/dvcm)·[Vcm(2f1)·V2* + Vcm(f1 − f2)·V1]
 
-at each cell. At tt, with about 300 Ω of common-mode impedance per side at node A near 95 MHz
-and 220 Ω at 5 MHz, this term is larger than the cells' own g3, and leaving it out makes the
-model 6 to 7 dB optimistic at every corner (table below). The common-mode loops hold the
-node's common mode at DC, but their bandwidth is not enough to hold it at 2f1.
+at each cell. At tt, with about 220 Ω of common-mode impedance per side at node A at 5 MHz
+and 300 Ω near 95 MHz, this term is larger than the cells' own g3, and leaving it out makes the
+model 6 to 7 dB optimistic at every corner (table below). Most of it comes from the beat at
+f2 − f1, where the common-mode loops still leave a few hundred ohms.
 
 ## Parameters
 
