@@ -39,8 +39,8 @@ design that answers each. Severity is the reviewers'. A run named here is a row 
      - Start-up path in each cell's self-bias; every bench from an operating point prints
        the supply current, the four vct and the four tail gates and voids the run below
        0.3 V; the fallback is turned off in the configuration's spice init.
-     - startup bench (row startup) and the drawn cell's startup row; the planted fault that
-       removes the start-up path is not built yet.
+     - startup bench (row startup) and the drawn cell's startup row; the planted fault
+       startup_path_removed (signoff/mgtr_gm.toml) fails that row at tt and ss_cold.
    * - R5
      - Noise closed only at typical; at ff_hot it reaches 8.2 nV/rtHz.
      - serious

@@ -1,12 +1,10 @@
 import argparse
 import math
-import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 from measure import netcopy, post
+from measure.ngspice import SimulationError, log_errors, read_value, signoff_paths, simulate
 from measure.spectrum import MeasureError, figure_line
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -23,13 +21,7 @@ CELL, NET, TIE = "mgtr_gm", "vct", "vss"
 TARGET = "100e6"
 TARGET_USES = ("abs(fc_try - 100e6)", "if fc_try > 100e6")
 
-# a failed trial of the code search leaves fc_try at 0, which find_code.sp expects
-MAY_FAIL = re.compile(r"^\s*error: measure\s+fc_try\b", re.IGNORECASE)
-
-NUMBER = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
-
-
-class TechniqueError(ValueError):
+class TechniqueError(SimulationError):
     pass
 
 
@@ -44,27 +36,6 @@ def retarget(text, frequency):
             f"find_code: {TARGET} appears {text.count(TARGET)} times, expected {len(TARGET_USES)}"
         )
     return text.replace(TARGET, f"{frequency:.6e}")
-
-
-def read_value(text, name):
-    """Last value printed as `name = number` in an ngspice log."""
-    matches = re.findall(rf"^\s*{re.escape(name)}\s*=\s*{NUMBER}\s*$", text, re.MULTILINE)
-    if not matches:
-        raise TechniqueError(f"no {name} in the log")
-    value = float(matches[-1])
-    if not math.isfinite(value):
-        raise TechniqueError(f"{name} is {value}")
-    return value
-
-
-def log_errors(text):
-    errors = []
-    for line in text.splitlines():
-        if MAY_FAIL.match(line):
-            continue
-        if line.startswith("Error") or "error:" in line.lower():
-            errors.append(line.strip())
-    return errors
 
 
 def figures(im3_on, im3_off, fc_on, fc_off):
@@ -134,25 +105,6 @@ def deck(title, header, netlist, sources, find_code, bias, tran, data, tracker=T
     return "\n".join(lines) + "\n"
 
 
-def simulate(folder, name, text):
-    path = folder / f"{name}.sp"
-    log = folder / f"{name}.log"
-    path.write_text(text)
-    (folder / f"{name}.dat").unlink(missing_ok=True)
-
-    with open(log, "w") as handle:
-        result = subprocess.run(
-            ["ngspice", "-b", path.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT
-        )
-    output = log.read_text(errors="replace")
-    if result.returncode != 0:
-        raise TechniqueError(f"{log}: ngspice exited with {result.returncode}")
-    errors = log_errors(output)
-    if errors:
-        raise TechniqueError(f"{log}: {errors[0]}")
-    return output
-
-
 def results(folder, name, output):
     code = read_value(output, "code")
     if code != int(code) or not 0 <= code <= 63:
@@ -219,15 +171,9 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     try:
-        names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
-        missing = [name for name in names if not os.environ.get(name)]
-        if missing:
-            raise TechniqueError(f"{', '.join(missing)} not set")
-        folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
-        header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
-        netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+        folder, header, netlist = signoff_paths()
         values = run(folder, header, netlist, Path(arguments.tracker).resolve())
-    except (TechniqueError, MeasureError, netcopy.NetlistError, OSError) as error:
+    except (SimulationError, MeasureError, netcopy.NetlistError, OSError) as error:
         print(f"measure.technique: {error}", file=sys.stderr)
         return 1
 

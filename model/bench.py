@@ -1,8 +1,6 @@
 import argparse
-import math
 import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import replace
@@ -11,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from measure import post
+from measure.ngspice import SimulationError, read_value, signoff_paths, simulate
 from measure.spectrum import MeasureError, figure_line, read_wrdata
 from model import filter as network_model
 from model.cell import ModelError, read_sweep
@@ -34,11 +33,7 @@ WINDOW = 400e-9
 TONE_DBM = -12.0
 COMMON_STEP = 0.03
 
-NUMBER = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
-
-# a failed trial of the code search leaves fc_try at 0, which find_code.sp expects
-MAY_FAIL = re.compile(r"^\s*error: measure\s+fc_try\b", re.IGNORECASE)
 
 
 def assemble(path, header, netlist):
@@ -63,40 +58,6 @@ def assemble(path, header, netlist):
             raise ModelError(f"{path}: included file {included} is missing")
         body.append(f".include {included}")
     return "\n".join([lines[0], f".include {header}", f".include {netlist}", *body]) + "\n"
-
-
-def log_errors(text):
-    return [
-        line.strip()
-        for line in text.splitlines()
-        if not MAY_FAIL.match(line) and (line.startswith("Error") or "error:" in line.lower())
-    ]
-
-
-def simulate(folder, name, deck):
-    (folder / f"{name}.sp").write_text(deck)
-    log = folder / f"{name}.log"
-    with open(log, "w") as handle:
-        result = subprocess.run(
-            ["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=handle, stderr=subprocess.STDOUT
-        )
-    text = log.read_text(errors="replace")
-    if result.returncode != 0:
-        raise ModelError(f"{log}: ngspice exited with {result.returncode}")
-    errors = log_errors(text)
-    if errors:
-        raise ModelError(f"{log}: {errors[0]}")
-    return text
-
-
-def read_value(text, name):
-    matches = re.findall(rf"^\s*{re.escape(name)}\s*=\s*{NUMBER}\s*$", text, re.MULTILINE)
-    if not matches:
-        raise ModelError(f"no {name} in the log")
-    value = float(matches[-1])
-    if not math.isfinite(value):
-        raise ModelError(f"{name} is {value}")
-    return value
 
 
 def read_spectrum(path):
@@ -257,15 +218,11 @@ def main(argv=None):
     ).parse_args(argv)
 
     try:
-        names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER")
-        missing = [name for name in names if not os.environ.get(name)]
-        if missing:
-            raise ModelError(f"{', '.join(missing)} not set")
-        folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
-        header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
-        netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+        folder, header, netlist = signoff_paths()
+        if not os.environ.get("SIGNOFF_CORNER"):
+            raise ModelError("SIGNOFF_CORNER not set")
         values = run(folder, header, netlist, os.environ["SIGNOFF_CORNER"])
-    except (ModelError, MeasureError, OSError) as error:
+    except (ModelError, SimulationError, MeasureError, OSError) as error:
         print(f"model.bench: {error}", file=sys.stderr)
         return 1
 

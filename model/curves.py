@@ -31,11 +31,12 @@ def read_points(path):
         with open(path, newline="") as handle:
             rows = list(csv.DictReader(handle))
         points = [(float(row["dbm"]), float(row["im3_dbc"])) for row in rows]
+        codes = {int(row["code"]) for row in rows}
     except (OSError, KeyError, TypeError, ValueError) as error:
         raise ModelError(f"transistor points {path}: {error!r}") from None
     if not points:
         raise ModelError(f"transistor points {path}: no rows")
-    return points
+    return points, codes
 
 
 def _figure():
@@ -52,7 +53,7 @@ def _figure():
 def plot_im3(arguments):
     parameters = load(arguments.parameters[0])
     code, rows = im3_curve(parameters)
-    points = read_points(arguments.points) if arguments.points else []
+    points, codes = read_points(arguments.points) if arguments.points else ([], set())
 
     print(f"model IM3 at code {code}, {parameters.corner}, tones {F1 / 1e6:g} and {F2 / 1e6:g} MHz")
     print("| dBm per tone | model IM3 (dBc) | model IIP3 (dBm) | transistors IM3 (dBc) |")
@@ -65,8 +66,9 @@ def plot_im3(arguments):
     pyplot, figure, axes = _figure()
     axes.plot([row[0] for row in rows], [row[1] for row in rows], label=f"model, code {code}")
     if points:
-        axes.plot(*zip(*points), "o", label="transistors (twotone bench)")
-    axes.axhline(-34, color="grey", linestyle="--", linewidth=1, label="limit at -12 dBm")
+        where = "code " + ", ".join(map(str, sorted(codes)))
+        axes.plot(*zip(*points), "o", label=f"transistors, twotone bench, {where}")
+    axes.plot([-12], [-34], "k+", markersize=10, label="limit at -12 dBm")
     axes.set_xlabel("tone level (dBm each, from 100 ohm)")
     axes.set_ylabel("IM3 (dBc)")
     axes.set_title(f"IM3 against tone level, {parameters.corner}")
@@ -95,6 +97,7 @@ def plot_cutoff(arguments):
     axes.set_yscale("log")
     axes.set_yticks([40, 50, 70, 100, 150, 200, 250])
     axes.get_yaxis().set_major_formatter(pyplot.ScalarFormatter())
+    axes.get_yaxis().set_minor_formatter(pyplot.NullFormatter())
     axes.set_xlabel("code")
     axes.set_ylabel("-3 dB cutoff (MHz)")
     axes.set_title("Cutoff against code, model")
@@ -106,27 +109,39 @@ def plot_cutoff(arguments):
 
 def plot_noise(arguments):
     pyplot, figure, axes = _figure()
-    print("| corner | code | input noise at 10 MHz (nV/rtHz) | R1 share at 10 MHz (%) |")
-    print("|---|---|---|---|")
+    print("| corner | code | output noise at 10 MHz (nV/rtHz) | input-referred (nV/rtHz) | R1 share (%) |")
+    print("|---|---|---|---|---|")
     for path in arguments.parameters:
         parameters = load(path)
         network = parameters.network()
         code = network_model.nearest_code(network, TARGET)
-        density = [
+        referred = [
             network_model.input_noise(network, code, f, parameters.noise_sources(f)) * 1e9
+            for f in NOISE_FREQUENCIES
+        ]
+        output = [
+            math.sqrt(network_model.output_noise(network, code, f, parameters.noise_sources(f))) * 1e9
             for f in NOISE_FREQUENCIES
         ]
         sources = parameters.noise_sources(10e6)
         total = network_model.output_noise(network, code, 10e6, sources)
         pole = network_model.output_noise(network, code, 10e6, {network_model.POLE: sources[network_model.POLE]})
         at10 = network_model.input_noise(network, code, 10e6, sources) * 1e9
-        print(f"| {parameters.corner} | {code} | {at10:.2f} | {100 * pole / total:.0f} |")
-        axes.semilogx(NOISE_FREQUENCIES / 1e6, density, label=f"{parameters.corner}, code {code}")
-    axes.axhline(8, color="grey", linestyle="--", linewidth=1, label="limit at 10 MHz")
+        print(
+            f"| {parameters.corner} | {code} | {math.sqrt(total) * 1e9:.2f} | {at10:.2f} | "
+            f"{100 * pole / total:.0f} |"
+        )
+        line, = axes.loglog(NOISE_FREQUENCIES / 1e6, output, label=f"{parameters.corner}, code {code}, output")
+        axes.loglog(NOISE_FREQUENCIES / 1e6, referred, linestyle="--", color=line.get_color(),
+                    label=f"{parameters.corner}, input-referred")
+    axes.plot([10], [8], "k+", markersize=10, label="limit, input-referred at 10 MHz")
+    axes.set_yticks([2, 3, 5, 10, 20, 50])
+    axes.get_yaxis().set_major_formatter(pyplot.ScalarFormatter())
+    axes.get_yaxis().set_minor_formatter(pyplot.NullFormatter())
     axes.set_xlabel("frequency (MHz)")
-    axes.set_ylabel("input-referred noise (nV/rtHz)")
+    axes.set_ylabel("noise density (nV/rtHz)")
     axes.set_title("Noise against frequency, 100 MHz code, model")
-    axes.legend()
+    axes.legend(fontsize="small")
     figure.tight_layout()
     figure.savefig(arguments.output)
     pyplot.close(figure)

@@ -6,7 +6,6 @@ from scipy.optimize import brentq
 
 from model.cell import ModelError
 
-BOLTZMANN = 1.380649e-23
 CODES = np.arange(64)
 
 # nodes of the network, in the order of its matrix

@@ -8,7 +8,8 @@ from pathlib import Path
 
 from measure import post
 from measure.spectrum import MeasureError
-from model.bench import TWOTONE, WINDOW, ModelError, assemble, read_value, simulate
+from measure.ngspice import SimulationError, read_value, simulate
+from model.bench import TWOTONE, WINDOW, ModelError, assemble
 from model.tracker import F1, F2, tone_amplitude
 
 # the twotone bench's four sources carry half the -12 dBm open-circuit amplitude each
@@ -57,7 +58,7 @@ def main(argv=None):
         folder.mkdir(parents=True, exist_ok=True)
         with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
             rows = list(pool.map(lambda dbm: one_level(folder, header, netlist, dbm), arguments.level))
-    except (ModelError, MeasureError, OSError) as error:
+    except (ModelError, SimulationError, MeasureError, OSError) as error:
         print(f"model.levels: {error}", file=sys.stderr)
         return 1
 

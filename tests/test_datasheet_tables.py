@@ -167,7 +167,7 @@ def test_spec_table_known_answer():
     assert rows["gain"][2:] == ["≥ -3 dB", "-0.7300", "-0.8400", "-0.6900", "extracted cell", "ac", "met"]
     assert rows["power"][3:6] == ["21.50", "n/a", "n/a"]
     assert rows["im3_mismatch"][3:6] == ["-36.10", "n/a", "n/a"]
-    assert rows["agreement"][6:] == ["model", "model", "no figure (open)"]
+    assert rows["agreement"][6:] == ["model against extracted cell", "model", "no figure (open)"]
     assert rows["offset"][2:4] == ["reported", "-7.250 to 7.850"]
     assert rows["offset"][8] == "reported"
     assert rows["ripple"][8] == "missed (stretch)"

@@ -7,6 +7,7 @@ import pytest
 
 from model import bench, tracker
 from model import filter as network_model
+from measure.ngspice import SimulationError
 from model.cell import Cubic, ModelError, Sweep, read_sweep
 from model.filter import CELLS, NODE_A, OUTPUT, POLE, CommonMode, Filter, Node
 
@@ -288,7 +289,7 @@ def test_garbled_table_fails(tmp_path):
 
 
 def test_missing_figure_in_a_log_fails():
-    with pytest.raises(ModelError, match="no c0_nodea_ff"):
+    with pytest.raises(SimulationError, match="no c0_nodea_ff"):
         bench.node_law("c0_pole_ff = 1\n", "nodea")
 
 
@@ -359,3 +360,52 @@ def test_volterra_agrees_with_a_time_domain_run():
     high = 20 * math.log10(abs(phasor(2 * f2 - f1)) / abs(phasor(f2)))
     assert model["im3_low_dbc"] == pytest.approx(low, abs=0.2)
     assert model["im3_high_dbc"] == pytest.approx(high, abs=0.2)
+
+
+# curves
+
+def test_iip3_of_a_cubic_filter_is_flat_and_follows_its_im3():
+    from model import curves
+
+    network = prototype()
+    frequency = np.geomspace(1e6, 1e9, 4)
+    common = CommonMode(14, 0.0, frequency, np.zeros((4, 3, 3), dtype=complex))
+    parameters = tracker.Parameters(
+        "tt", cubic_sweep(-0.07e-3, span=1.5, common=np.zeros(1501)), 0.0,
+        {"pole": network.pole, "nodea": network.node_a, "output": network.output},
+        tracker.Spectrum(frequency, np.ones(4)), tracker.Spectrum(frequency, np.ones(4)), common,
+    )
+    code, rows = curves.im3_curve(parameters, levels=[-24.0, -18.0, -12.0])
+    assert code == 14
+    for dbm, im3, iip3 in rows:
+        assert iip3 == pytest.approx(dbm - im3 / 2)
+    assert rows[1][1] - rows[0][1] == pytest.approx(12.0, abs=0.05)
+    assert rows[0][2] == pytest.approx(rows[1][2], abs=0.05)
+
+
+def test_transistor_points_are_read_and_garbled_ones_fail(tmp_path):
+    from model import curves
+
+    path = tmp_path / "levels.csv"
+    path.write_text("dbm,code,im3_dbc\n-24.0,14,-65.1\n-12.0,14,-39.8\n")
+    points, codes = curves.read_points(path)
+    assert points == [(-24.0, -65.1), (-12.0, -39.8)] and codes == {14}
+    path.write_text("dbm,code,im3_dbc\n-24.0,14,minus\n")
+    with pytest.raises(ModelError, match="transistor points"):
+        curves.read_points(path)
+    path.write_text("dbm,code,im3_dbc\n")
+    with pytest.raises(ModelError, match="no rows"):
+        curves.read_points(path)
+    with pytest.raises(ModelError, match="transistor points"):
+        curves.read_points(tmp_path / "missing.csv")
+
+
+def test_tone_sources_are_rescaled_or_refused():
+    from model import levels
+
+    text = bench.TWOTONE.read_text()
+    scaled = levels.scaled(text, -18.0)
+    half = tracker.tone_amplitude(-18.0) / 2
+    assert scaled.count(f"sin(0 {half:.6e} ") == 2 and scaled.count(f"sin(0 -{half:.6e} ") == 2
+    with pytest.raises(ModelError, match="4 tone sources"):
+        levels.scaled(text.replace("0.11235", "0.2247", 1), -18.0)

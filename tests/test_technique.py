@@ -2,7 +2,8 @@ from pathlib import Path
 
 import pytest
 
-from measure import technique
+from measure import ngspice, technique
+from measure.ngspice import SimulationError
 from measure.technique import TechniqueError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -43,11 +44,11 @@ def test_codes_print_as_integers():
 
 def test_missing_value_raises():
     text = (CASES / "technique_no_fc.log").read_text()
-    assert technique.read_value(text, "code") == 12
-    assert technique.read_value(text, "idd_ma") == pytest.approx(9.46875, rel=1e-5)
+    assert ngspice.read_value(text, "code") == 12
+    assert ngspice.read_value(text, "idd_ma") == pytest.approx(9.46875, rel=1e-5)
     for name in ("fc", "fc_mhz"):
-        with pytest.raises(TechniqueError, match=f"no {name} in the log"):
-            technique.read_value(text, name)
+        with pytest.raises(SimulationError, match=f"no {name} in the log"):
+            ngspice.read_value(text, name)
 
 
 @pytest.mark.parametrize(
@@ -61,7 +62,17 @@ def test_missing_value_raises():
     ],
 )
 def test_log_errors(line, fails):
-    assert bool(technique.log_errors(f"No. of Data Rows : 67\n{line}\n")) == fails
+    assert bool(ngspice.log_errors(f"No. of Data Rows : 67\n{line}\n")) == fails
+
+
+def test_failing_deck_raises(tmp_path):
+    with pytest.raises(SimulationError, match="broken.log"):
+        ngspice.simulate(tmp_path, "broken", "broken deck\nx1 a b nokit\n.end\n")
+
+
+def test_clean_deck_returns_its_log(tmp_path):
+    log = ngspice.simulate(tmp_path, "divider", "divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 3k\n.control\nop\nprint v(b)\n.endc\n.end\n")
+    assert ngspice.read_value(log, "v(b)") == pytest.approx(0.75)
 
 
 # find_code target
@@ -79,3 +90,14 @@ def test_retarget_without_literal_raises(old, new):
     text = (ROOT / "benches" / "common" / "find_code.sp").read_text().replace(old, new)
     with pytest.raises(TechniqueError, match="find_code"):
         technique.retarget(text, 101e6)
+
+
+def test_signoff_paths(monkeypatch, tmp_path):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.setenv(name, str(tmp_path / name.lower()))
+    assert ngspice.signoff_paths() == tuple(
+        tmp_path / name for name in ("signoff_dir", "signoff_header", "signoff_netlist")
+    )
+    monkeypatch.delenv("SIGNOFF_HEADER")
+    with pytest.raises(SimulationError, match="SIGNOFF_HEADER not set"):
+        ngspice.signoff_paths()

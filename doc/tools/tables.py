@@ -325,12 +325,12 @@ def spec_table(config, run):
             raise TableError(f"{run / 'spec' / 'table.md'}: no line for row {name}")
 
         bench = row["figure"].split(".")[0]
-        if bench == "model":
-            origin = "model"
-        elif netlists.get(name, "schematic") == "schematic" and not extracted:
+        if netlists.get(name, "schematic") == "schematic" and not extracted:
             origin = "schematic"
         else:
             origin = "extracted " + ", ".join(extracted)
+        if bench == "model":
+            origin = "model against " + origin
 
         cells, found = [], []
         judged = row_corners(row, corners)

@@ -42,7 +42,7 @@ schematic column is the same run before the core's layout key was set.
 | CMFB phase margin, code 63 | ≥ 50 deg | 58.7 deg (ff_hot) | 62.0 deg | met |
 | start-up settling after the supply passes 1.62 V | ≤ 2 us | 1.91 us (ss_cold) | 1.64 us | met |
 | power at 1.8 V, tt | ≤ 22 mW | 21.76 mW | 21.71 mW | met |
-| model against transistors | ≤ 3 dB | not built | | open |
+| model against transistors, two-tone IM3 | ≤ 3 dB | 1.26 dB (ss_cold), 0.85 at tt | | met |
 | IM3 at tt (stretch) | ≤ -40 dBc | -39.8 dBc | -40.2 dBc | missed |
 | passband ripple (stretch) | ≤ 0.5 dB | 1.36 dB (ss_cold) | 1.41 dB | missed |
 | transconductor output offset, 30 samples (reported) | none | 7.8 mV (3 sigma) | | reported |
@@ -52,6 +52,11 @@ netgen LVS match, capacitance extracted, 8699 µm², start-up 1.27 / 1.84 / 1.84
 tt / ss_cold / ff_hot against 2 us, untrimmed offset -8.6 to 6.9 mV (3 sigma). The crossings
 (`make crossings`, schematic) miss IM3 by 0.2 dB at ss_cold with low resistors and capacitors
 and start-up by 6 ns at ss, 1.98 V, -20 C.
+
+The model row compares the behavioural model (Behavioural model, in doc/) with the
+transistors' own two-tone at each corner. The three planted faults of the two configurations
+(the start-up path removed, the control gates wired to vbn, a load source drawn on the wrong
+net) were each caught by the item they aim at in the same run (Design notes, Planted faults).
 
 What is still open, and why, stands on the pending list that `signoff run` prints. The Design
 notes keep each failure with its cause and fix, and the Design review keeps the review

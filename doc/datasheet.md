@@ -181,8 +181,9 @@ The table holds every row of the specification, each with its limit and its figu
 corner. In the netlist column, "extracted mgtr_gm" means that the figure was simulated with
 the drawn transconductor core, extracted with its wiring capacitance, in all four places, and
 with the other blocks as schematics with estimated wire loads. cmfb_dda is drawn inside
-mgtr_gm, so its schematic is handed to the benches but not used by the extracted core. "model"
-means the behavioural model's own figure. "n/a" marks a corner at which the specification does
+mgtr_gm, so its schematic is handed to the benches but not used by the extracted core. "model
+against" marks the one row that compares the behavioural model (Behavioural model, in doc/)
+with the transistors. "n/a" marks a corner at which the specification does
 not judge the row, and "missing" a corner at which the run gave no figure. Stretch rows and
 reported rows gate nothing.
 
@@ -213,7 +214,7 @@ From `signoff run signoff/tracker.toml` (signoff 1.6c, verdict OPEN). The benche
 | cmfb_pm_code63 | CMFB loop phase margin, code 63, worst of the two node loops | ≥ 50 deg | 62.73 | 59.20 | 58.74 | extracted mgtr_gm | cmfb | met |
 | startup | Output common mode and self-bias settled after the supply passes 1.62 V, 10 us ramp | ≤ 2 us | 1.489 | 1.912 | 1.636 | extracted mgtr_gm | startup | met |
 | power | Supply power at 1.8 V, from a transient after start-up | ≤ 22 mW | 21.76 | n/a | n/a | extracted mgtr_gm | startup | met |
-| model_im3 | Model against transistors, two-tone IM3 point | ≤ 3 dB | missing | missing | missing | model | model | no figure (open) |
+| model_im3 | Model against transistors, two-tone IM3 point | ≤ 3 dB | 0.8527 | 1.262 | 0.002800 | model against extracted mgtr_gm | model | met |
 | offset | Transconductor output offset in unity feedback (its damping connection), untrimmed, mean and 3 sigma, 30 samples (3sigma) | reported | -7.266 to 7.848 | n/a | n/a | extracted mgtr_gm | offset | reported |
 | im3_typical | IM3 at the typical corner, stretch | ≤ -40 dBc | -39.84 | n/a | n/a | extracted mgtr_gm | twotone | missed (stretch) |
 | ripple | Passband ripple, 100 MHz code, stretch | ≤ 0.5 dB | 0.8488 | 1.361 | 0.2626 | extracted mgtr_gm | ac | missed (stretch) |
@@ -222,7 +223,6 @@ The run's own words on each binding row that it did not pass:
 
 - im3_mismatch: 1 of 8 runs gave no value: at tt sample 6, ngspice: Error: a filter node's common mode is more than 50 mV from vcm
 - technique: 1.696 dB (at least 4) at tt
-- model_im3: 3 of 3 runs gave no value: at tt, the command of bench model exited with 1: /root/.pyenv/versions/3.11.7/bin/python3: No module named model.bench
 
 From `signoff run signoff/mgtr_gm.toml` (signoff 1.6c, verdict PASS). The benches were given these netlists: extracted mgtr_gm.
 
@@ -249,16 +249,25 @@ at every corner. The gain is taken from the source's open-circuit voltage.
 
 ![model IM3](model_im3.png)
 
-IM3 against tone level as predicted by the behavioural model, with the transistor points of
-the twotone bench beside it.
+IM3 against tone level at tt from the behavioural model at its own 100 MHz code (15), with the
+twotone bench's points at code 14 (`make im3-levels iip3`, extracted core). The model's IIP3
+is 7.5 dBm at -12 dBm per tone and 7.7 dBm at low level. The model stays within 1.6 dB of the
+transistors from -24 to -6 dBm, and within 0.9 dB at the specification's -12 dBm. IM3 reaches
+the -34 dBc limit near -9.7 dBm per tone.
 
 ![model cutoff](model_cutoff.png)
 
-The cutoff of every code as predicted by the behavioural model.
+The cutoff of every code from the behavioural model at the three corners (`make
+cutoff-curve`). It spans 231.7 to 35.0 MHz at tt, 207.8 to 31.3 MHz at ss_cold and 251.6 to
+38.9 MHz at ff_hot, 1 to 2 % above the tracking bench's cutoffs in the code table above.
 
 ![model noise](model_noise.png)
 
-The output noise against frequency as predicted by the behavioural model.
+The output noise and the input-referred noise against frequency at the 100 MHz code from the
+behavioural model (`make noise-curve`). At 10 MHz the model gives 6.85, 6.33 and 7.00 nV/rtHz
+input-referred at tt, ss_cold and ff_hot, against 7.02, 6.28 and 7.94 on the noise bench.
+The input-referred noise rises above the cutoff because the filter's gain falls faster than
+its output noise.
 
 The layout of one transconductor core, with its DDA and self-bias branch, is shown below and
 described in Transconductor layout.
@@ -331,15 +340,14 @@ design notes keep its cause and the attempts made.
 - The technique row is missed. With the secondary pair held off and the copy recoded to the
   same cutoff, IM3 is only 1.70 dB worse at tt on the extracted core, against the 4 dB of the
   specification. A bias at which the ST expands was found, but it needs about 24 mW and gives
-  10.7 nV/rtHz.
+  10.7 nV/rtHz. The behavioural model shows that the filter's IM3 is set as much by the common
+  mode of the nodes at the 5 MHz beat as by the cells' own third-order term (Behavioural model,
+  The common-mode path).
 - The mismatch row has no figure. In the tracker run above, seven of the eight samples at tt
   give -36.2 to -41.8 dBc, and sample 6 is voided by the operating-point check because a filter
   node sits more than 50 mV from vcm (51.2 mV at node A in the design notes).
-- The model row has no figure, because the behavioural model and its bench are not built. The
-  three model curves above come with the model.
 - Two crossings, run once on the schematic, miss their rows. IM3 is -33.8 dBc at ss_cold with
   low resistors and capacitors, and start-up takes 2.006 µs at ss, 1.98 V and -20 C.
-- The planted faults are not built.
 
 The stretch rows, which gate nothing, are missed as well. IM3 at tt is -39.84 dBc against
 -40 dBc, and the passband ripple reaches 1.36 dB at ss_cold against 0.5 dB, because the RC pole

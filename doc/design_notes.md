@@ -203,14 +203,13 @@ at 2f1 meets about 220 Ω per side at node A at 5 MHz and 300 Ω near 95 MHz
 common mode (the sweeps at vcm ± 30 mV), so node A's common mode modulates Gm2, and the
 output's modulates Gfb and Gd. That product alone gives about -42 dBc at the upper product,
 larger than the cells' own g3. Most of it comes from the 5 MHz beat, which the common-mode
-loops should hold but do not hold well enough. In the model at tt, removing the common-mode
+loops should hold but do not hold well enough. In the model at tt (its parameters from the model bench), removing the common-mode
 impedance below 20 MHz lowers IM3 from -39.0 to -46.7 dBc, removing it above 20 MHz changes
 IM3 by 0.1 dB, and removing the output node's common mode alone gives -42.7 dBc.
 
 The model now carries that path, with h2, dGm/dvcm and the common-mode impedances each from a
 block bench (Behavioural model, The common-mode path). It meets the model row within
-0.02 to 1.27 dB at the three corners (`signoff sim signoff/tracker.toml model --samples 0`,
-extracted core).
+0.003 to 1.26 dB at the three corners (`make signoff`, extracted core).
 
 For the design this means that the filter's IM3 is set as much by the common mode at the
 beat frequency as by the cells' g3, which may also be why holding the ST off changes IM3 by
@@ -435,6 +434,9 @@ with the slip drawn too:
 The cell's static IM3 is a poor guide to the filter's. The ST at l = 0.15 made the cell 5.4 dB
 worse at tt and the filter 10 dB better, so a slip aimed at the im3 row has to be confirmed on
 the twotone bench.
+
+The faults ran again in `make signoff` on the committed project (the whole of both
+configurations): mgtr_gm's faults check passed 2 of 2 in 57 s and tracker's 1 of 1 in 169 s.
 
 Not run with any fault: DRC of the faulted layouts, the other rows of either configuration,
 mismatch samples and the crossings.

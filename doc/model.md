@@ -75,14 +75,15 @@ the transistors' two-tone run, which the bench makes only to compare.
 
 ## Agreement with the transistors
 
-`signoff sim signoff/tracker.toml model --samples 0`, extracted core. The model picks its own
-100 MHz code from its cutoffs, and the twotone bench picks its code by the AC search.
+From `make signoff` (`signoff run signoff/tracker.toml`, row model_im3), extracted core. The
+model picks its own 100 MHz code from its cutoffs, and the twotone bench picks its code by the
+AC search.
 
 | corner | model code | twotone code | model IM3 | without the common-mode path | transistors | im3_err_db | model noise at 10 MHz | noise row |
 |---|---|---|---|---|---|---|---|---|
-| tt | 15 | 14 | -38.97 dBc | -45.68 dBc | -39.84 dBc | 0.87 | 6.85 nV/rtHz | 7.02 |
-| ss_cold | 12 | 11 | -39.68 dBc | -46.79 dBc | -40.96 dBc | 1.27 | 6.33 nV/rtHz | 6.28 |
-| ff_hot | 17 | 17 | -38.48 dBc | -44.42 dBc | -38.49 dBc | 0.02 | 7.00 nV/rtHz | 7.94 |
+| tt | 15 | 14 | -38.99 dBc | -45.70 dBc | -39.84 dBc | 0.85 | 6.85 nV/rtHz | 7.02 |
+| ss_cold | 12 | 11 | -39.69 dBc | -46.80 dBc | -40.95 dBc | 1.26 | 6.33 nV/rtHz | 6.28 |
+| ff_hot | 17 | 17 | -38.50 dBc | -44.44 dBc | -38.49 dBc | 0.003 | 7.00 nV/rtHz | 7.94 |
 
 The model's cutoff runs 1 to 2 % above the transistors' (102.3 against 101.0 MHz at code 14,
 tt), so at tt and ss_cold it takes the next code. Its noise is 12 % low at ff_hot. The cell
@@ -104,8 +105,24 @@ those points on it:
 | model IIP3 (dBm) | 7.7 | 7.7 | 7.6 | 7.5 | 7.2 | 7.1 |
 | transistors IM3 (dBc) | −65.1 | −52.8 | −46.5 | −39.8 | −32.7 | −27.6 |
 
-`make cutoff-curve` draws doc/model_cutoff.png and `make noise-curve` doc/model_noise.png
-from the three corners.
+`make cutoff-curve` draws doc/model_cutoff.png from the three corners:
+
+| corner | code 0 (MHz) | code 63 (MHz) | codes for 50 / 100 / 150 MHz | worst error of those codes |
+|---|---|---|---|---|
+| tt | 231.7 | 35.0 | 40 / 15 / 6 | 1.59 % |
+| ss_cold | 207.8 | 31.3 | 34 / 12 / 4 | 1.72 % |
+| ff_hot | 251.6 | 38.9 | 46 / 17 / 8 | 1.52 % |
+
+`make noise-curve` draws doc/model_noise.png, the output and input-referred noise from 1 to
+300 MHz:
+
+| corner | code | output noise at 10 MHz | input-referred at 10 MHz | share of R1 |
+|---|---|---|---|---|
+| tt | 15 | 6.37 nV/rtHz | 6.85 nV/rtHz | 10 % |
+| ss_cold | 12 | 5.85 nV/rtHz | 6.33 nV/rtHz | 11 % |
+| ff_hot | 17 | 6.50 nV/rtHz | 7.00 nV/rtHz | 10 % |
+
+No curve target failed in this run.
 
 ## Limits
 
