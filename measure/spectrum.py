@@ -142,3 +142,11 @@ def tones(time, value, frequencies, window):
 def figure_line(name, value):
     """One printed figure as signoff reads it: name = value, four decimals, no -0.0000."""
     return f"{name} = {round(value, 4) + 0.0:.4f}"
+
+
+def figure_lines(values):
+    """Figures one a line, counts as integers and the rest as figure_line prints them."""
+    return "\n".join(
+        f"{name} = {value}" if isinstance(value, int) else figure_line(name, value)
+        for name, value in values.items()
+    )

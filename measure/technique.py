@@ -5,7 +5,7 @@ from pathlib import Path
 
 from measure import netcopy, post
 from measure.ngspice import SimulationError, log_errors, read_value, signoff_paths, simulate
-from measure.spectrum import MeasureError, figure_line
+from measure.spectrum import MeasureError, figure_lines
 
 ROOT = Path(__file__).resolve().parents[1]
 TRACKER = ROOT / "design" / "tracker.spice"
@@ -43,16 +43,6 @@ def figures(im3_on, im3_off, fc_on, fc_off):
         "im3_gain_db": im3_off - im3_on,
         "recode_err_pct": 100.0 * abs(fc_off - fc_on) / fc_on,
     }
-
-
-def report(values):
-    lines = []
-    for name, value in values.items():
-        if isinstance(value, int):
-            lines.append(f"{name} = {value}")
-        else:
-            lines.append(figure_line(name, value))
-    return "\n".join(lines)
 
 
 def twotone_parts(text):
@@ -178,7 +168,7 @@ def main(argv=None):
         return 1
 
     # nothing reaches stdout until every figure is known
-    print(report(values))
+    print(figure_lines(values))
     return 0
 
 

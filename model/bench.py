@@ -10,7 +10,7 @@ import numpy as np
 
 from measure import post
 from measure.ngspice import SimulationError, read_value, signoff_paths, simulate
-from measure.spectrum import MeasureError, figure_line, read_wrdata
+from measure.spectrum import MeasureError, figure_lines, read_wrdata
 from model import filter as network_model
 from model.cell import ModelError, read_sweep
 from model.filter import NODE_A, OUTPUT, CommonMode, Node
@@ -203,13 +203,6 @@ def run(folder, header, netlist, corner):
     }
 
 
-def report(values):
-    return "\n".join(
-        f"{name} = {value}" if isinstance(value, int) else figure_line(name, value)
-        for name, value in values.items()
-    )
-
-
 def main(argv=None):
     argparse.ArgumentParser(
         prog="python3 -m model.bench",
@@ -226,7 +219,7 @@ def main(argv=None):
         print(f"model.bench: {error}", file=sys.stderr)
         return 1
 
-    print(report(values))
+    print(figure_lines(values))
     return 0
 
 

@@ -4,6 +4,7 @@ import pytest
 
 from measure import ngspice, technique
 from measure.ngspice import SimulationError
+from measure.spectrum import figure_lines
 from measure.technique import TechniqueError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -11,7 +12,7 @@ CASES = Path(__file__).parent / "cases"
 
 
 def printed(values):
-    pairs = (line.split(" = ") for line in technique.report(values).splitlines())
+    pairs = (line.split(" = ") for line in figure_lines(values).splitlines())
     return {name: float(value) for name, value in pairs}
 
 
@@ -36,7 +37,7 @@ def test_better_copy_gives_negative_gain():
 
 
 def test_codes_print_as_integers():
-    text = technique.report({"code_on": 12, "fc_on_mhz": 101.0841})
+    text = figure_lines({"code_on": 12, "fc_on_mhz": 101.0841})
     assert text == "code_on = 12\nfc_on_mhz = 101.0841"
 
 
