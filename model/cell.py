@@ -2,6 +2,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from measure import sweep
 from measure.spectrum import MeasureError, read_wrdata
 
 # points either side of zero for the small-signal fit
@@ -83,14 +84,13 @@ def _read(path):
 def read_sweep(path, common=None):
     """A DC sweep of one transconductor as wrdata writes it: differential input, output
     current, and optionally a second file of the common-mode current on the same axis."""
-    swept, current = _read(path)
+    try:
+        swept, current = sweep.read_sweep(path)
+    except MeasureError as error:
+        raise ModelError(str(error)) from None
 
     if not (np.all(np.isfinite(swept)) and np.all(np.isfinite(current))):
         raise ModelError(f"{path}: the sweep holds a value that is not finite")
-    steps = np.diff(swept)
-    if np.any(steps <= 0):
-        row = int(np.argmax(steps <= 0)) + 2
-        raise ModelError(f"{path}: the swept input does not increase at line {row}")
     if swept[0] >= 0 or swept[-1] <= 0:
         raise ModelError(f"{path}: the sweep ({swept[0]:.3f} to {swept[-1]:.3f} V) does not cross zero")
     if common is None:
