@@ -25,9 +25,6 @@ class Cubic:
     span: float
     residual: float
 
-    def current(self, v):
-        return self.g0 + self.g1 * v + self.g2 * v**2 + self.g3 * v**3
-
 
 @dataclass(frozen=True)
 class Sweep:

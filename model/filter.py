@@ -131,10 +131,10 @@ def cell_inputs(network, code, frequency):
     return {name: sign * voltages[node] for name, (node, sign, _) in CELLS.items()}
 
 
-def spans(network, code, amplitude, f1, f2):
-    """The two-tone peak at each cell's input: the span its polynomial is fitted over."""
-    one, two = cell_inputs(network, code, f1), cell_inputs(network, code, f2)
-    return {name: amplitude * (abs(one[name]) + abs(two[name])) for name in CELLS}
+def spans(one, two):
+    """The two-tone peak at each cell's input, from its input phasors at the two tones:
+    the span its polynomial is fitted over."""
+    return {name: abs(one[name]) + abs(two[name]) for name in CELLS}
 
 
 def third_order(cubic, v1, v2):
@@ -220,14 +220,14 @@ def im3(network, code, sweeps, amplitude, f1, f2, common=None):
     if set(sweeps) != set(CELLS):
         raise ModelError(f"sweeps given for {sorted(sweeps)}, the filter has {sorted(CELLS)}")
 
-    peaks = spans(network, code, amplitude, f1, f2)
+    one = {k: amplitude * v for k, v in cell_inputs(network, code, f1).items()}
+    two = {k: amplitude * v for k, v in cell_inputs(network, code, f2).items()}
+
+    peaks = spans(one, two)
     cubics = {name: sweeps[name].fit(peak) for name, peak in peaks.items()}
     squares = None
     if common is not None:
         squares = {name: sweeps[name].common_square(peak) for name, peak in peaks.items()}
-
-    one = {k: amplitude * v for k, v in cell_inputs(network, code, f1).items()}
-    two = {k: amplitude * v for k, v in cell_inputs(network, code, f2).items()}
 
     tone_low = _tone(network, code, cubics, one, two, f1, amplitude)
     tone_high = _tone(network, code, cubics, two, one, f2, amplitude)
