@@ -380,7 +380,12 @@ transistors stay slow, so the cell's static IM3 rises to -40.6 / -36.7 dBc and t
 -33.8 dBc. Holding it would take a degeneration that tracks the transistors, or about 2 dB
 more margin at the nominal corners. At ss with 1.98 V and -20 C the start-up figure is set
 by the ramp, as at ff_hot, because the supply passes 1.62 V at 8.2 us and still rises until
-10 us, and the slower common-mode loop of the slow corner takes 0.37 us longer than at ff_hot. No block stopped
+10 us. A rerun of that case alone (`signoff sim crossings/tracker_crossings.toml startup
+--corner ss_cold_hv --samples 0`, schematic) shows which signal is last. The output common
+mode is within 10 mV of its end value at 8.84 us, 0.62 us after the supply passes 1.62 V.
+The control gates of Gm1, Gfb and Gd follow at 9.62 to 9.82 us, and Gm2's at 10.19 us.
+Each vct follows the supply through its self-bias mirror until the ramp stops at 10 us, and
+Gm2's, whose cell sits on node A, then takes 0.19 us to come within 10 mV. No block stopped
 working at any crossing. Every node held its common mode within 7.4 mV of vcm, and the
 100 MHz code stayed within 2.2 %.
 
