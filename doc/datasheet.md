@@ -342,10 +342,15 @@ design notes keep its cause and the attempts made.
   specification. A bias at which the ST expands was found, but it needs about 24 mW and gives
   10.7 nV/rtHz. The behavioural model shows that the filter's IM3 is set as much by the common
   mode of the nodes at the 5 MHz beat as by the cells' own third-order term (Behavioural model,
-  The common-mode path).
+  The common-mode path). A stronger common-mode loop at that beat met the row (4.09 dB) and
+  lowered IM3 by 3 dB at every corner, but it takes the model's agreement out of its limit at
+  ss_cold (3.14 dB against 3 dB), so it is not in this release (Design notes, A stronger loop
+  at the beat).
 - The mismatch row has no figure. In the tracker run above, seven of the eight samples at tt
   give -36.2 to -41.8 dBc, and sample 6 is voided by the operating-point check because a filter
-  node sits more than 50 mV from vcm (51.2 mV at node A in the design notes).
+  node sits more than 50 mV from vcm (51.2 mV at node A in the design notes). The cause is
+  the mismatch of the cross-node canceller's pfet mirror, which outranges the DDAs' second
+  stages.
 - Two crossings, run once on the schematic, miss their rows. IM3 is -33.8 dBc at ss_cold with
   low resistors and capacitors, and start-up takes 2.006 µs at ss, 1.98 V and -20 C.
 

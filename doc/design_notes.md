@@ -179,6 +179,7 @@ recoded to the same cutoff. Three attempts on the present cell, from the techniq
 | banks as in the first cut | -35.5 / -30.6 dBc | 4.9 dB | 21.7 %: the copy reaches only 79 MHz at code 0, so its IM3 is taken at a lower cutoff and the gain means nothing |
 | banks reset (below), first common-mode loops | -37.7 / -36.9 dBc | 0.8 dB | 0.2 % |
 | present, signoff run | -40.2 / -38.1 dBc | 2.1 dB | 1.5 % |
+| stronger common-mode loop at the beat (not taken, see Common mode in the filter's IM3) | -42.9 / -38.8 dBc | 4.1 dB | 1.1 % |
 
 The sweep above explains it: at this bias the ST compresses like the MT. Cells that make the
 ST expand were built on the DC sweep and the filter at tt (experiments under build/tech, not
@@ -189,6 +190,12 @@ always settles with the CT fully on. In that window the ST adds only 0.1 to 0.4 
 must give about 4.5 mS, which takes 2.9 to 3.1 mA per cell (23 to 24.4 mW for the filter
 against the 22 mW row) or a Gm of 4.3 mS. The starved CT also acts as a current source whose
 noise reaches the output, 10.7 nV/rtHz at ff_hot. The row stays open with 2.1 dB.
+
+The fourth attempt meets the row on the extracted core, but it does so through the common
+mode rather than through the cell's g3. On the cell's sweep the ST still compresses, and the
+copy with the ST held off is 0.6 dB better than before (-38.8 against -38.1 dBc) while the
+filter with it gains 3 dB. The change also takes the model row out of its limit at ss_cold,
+so it was not taken (below), and the row stays open at 1.70 dB on the present design.
 
 ## Common mode in the filter's IM3
 
@@ -215,8 +222,49 @@ For the design this means that the filter's IM3 is set as much by the common mod
 beat frequency as by the cells' g3, which may also be why holding the ST off changes IM3 by
 only 1.7 dB on the technique bench. More common-mode loop gain at 5 MHz (halving the
 impedance gives -42.3 dBc in the model), a smaller h2, or a Gm that depends less on its input
-common mode would each lower IM3. None of these was tried on the transistors, and the
-technique row stays open (above).
+common mode would each lower IM3.
+
+### A stronger loop at the beat (not taken)
+
+The first of these was tried on an experiment copy, with the core redrawn and extracted. Each
+DDA's tail went from 1.6 to 3.2 µm (40 µA), its first stage from 16 to 24 units (three
+quarters of the pair current onto vfb), its fixed sinks from 8 to 4 units and its w capacitor
+from 13.8 to 9.8 µm. In tracker.spice the canceller's standing current was halved (xpv3 at
+2.8 µm) to pay for the tails, the output's sense capacitors grew from 9.2 to 13 µm to keep
+node A's margin at code 63, and the output bank's fixed part fell from 0.3 to 0.03 units. A
+first stage at the full pair current alone left 40.8 deg at code 63 (ff_hot, schematic), and
+the tails alone took the power to 22.4 mW. Node A's common-mode impedance at 5 MHz fell from
+263 to 113 Ω per side at ss_cold and the output's from 119 to 84 Ω, while node A's rose
+from 316 to 366 Ω at 90 MHz (model bench, extracted core, code 12). `make signoff` on that
+copy gave:
+
+| row | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| im3 (dBc), present / copy | -39.8 / -42.9 | -41.0 / -44.3 | -38.5 / -41.5 |
+| model im3 (dBc) | -40.7 | -41.1 | -40.2 |
+| model row, im3_err_db (at most 3) | 2.13 | **3.14** | 1.29 |
+| cmfb margin, code 0 / 63 (deg) | 75.3 / 59.3 | 78.9 / 62.3 | 75.1 / 57.0 |
+| startup (us) | 1.09 | 0 | 1.64 |
+| noise (nV/rtHz) | 7.02 | 6.27 | 7.94 |
+
+Power was 21.37 mW, the technique row 4.09 dB (recoded to 1.1 %), and im3_mismatch held in
+all eight samples (-44.4 to -39.1 dBc, every node within 27.2 mV of vcm). The drawn cell
+passed DRC, LVS and its start-up row (0.80, 0.84 and 1.45 us), and both planted faults of the
+filter and the cell were still caught. The crossing at ss_cold with low resistors and
+capacitors gave -36.6 dBc against -33.8 dBc. Every row but one improved, but the model row,
+met on the present design, is missed at ss_cold, so the change was not taken.
+
+The model is pessimistic by 2.1 to 3.1 dB there because it credits only part of the
+transistors' gain. With the common-mode impedance zeroed below 20 MHz it predicts -46.4 dBc
+at tt, and above 20 MHz it changes IM3 by 0.6 to 0.9 dB, so it still takes the 5 MHz beat
+as the largest term. Three suspects were measured on one extracted cell at ss_cold, with a
+50 mV tone at 45 MHz and a 30 mV common-mode tone (scratch decks, plain ngspice on the signoff
+run's header, not committed). Gm moves with the input common mode by 6.30, 6.38 and
+4.12 mS/V at 0.5, 5 and 95 MHz, against 6.27 mS/V from the DC sweeps, so the DC slope holds at
+the beat. Gm moves with the output common mode by only 0.30 to 0.32 mS/V. The model's cutoff
+is 1.6 to 2.5 % above the transistors', so it picks the code above theirs (12 against 11 at
+ss_cold), and at their code it would read 0.5 dB lower. What the model overstates in the
+common-mode path is not yet found, and it must be before the change can be taken.
 
 ## Fixed part of the banks
 
@@ -339,8 +387,41 @@ spread over the samples is about 20 mV rms. Three attempts, on copies of the con
 | DDA tail doubled (xmt1 3.2 um) | IM3 -43.5 dBc at tt, 3 dB better, but the same spread (up to +45.6 mV at the output) |
 | integrator legs xp2w and xnsw at 2/2 um | -60 mV of systematic offset from the longer devices against the 1/1 um mirror units |
 
-The row stays open. A DDA offset well under the present 20 mV, from larger mirror units
-throughout, is the next step.
+The row stays open. A later diagnosis on the same samples found the cause in the canceller
+rather than in the DDAs. Operating-point decks with the signoff run's header and the same
+seeds (scratch scripts, not committed) reproduce sample 6 exactly, and give the currents into
+vctla at tt, code 15:
+
+| quantity | nominal | sample 6 |
+|---|---|---|
+| canceller mirror xpob against 8 × its diode xpdb (µA) | -5.1 | -27.4 (-9 %) |
+| net current of the canceller into vctla (µA) | -2.6 | -25.6 |
+| current of xm3 in the DDAs of Gm1 and Gfb (µA) | 5.83, 5.83 | 13.97, 14.23 |
+| w of the two DDAs (mV) | 499, 499 | 45, 22 |
+| node A - vcm (mV) | -0.1 | +51.2 |
+
+The 5.6/0.35 µm pfet mirror of the canceller adds -22 µA, while xm3 on its 35 kΩ resistor
+carries only 0 to 14 µA, so the two DDAs of a node can take about -11.7 to +16.5 µA around
+nominal. Beyond that both second stages sit at a rail and the node walks off. Over 30 seeds
+the canceller's error has a sigma of 8.7 µA per node, as the devices' area predicts, and
+every node more than 30 mV from vcm had both its DDAs at the end of their range. Further
+attempts on copies of tracker.spice (op scans over 30 seeds, then the 8-sample run):
+
+| attempt | canceller error sigma | worst node over 30 seeds | result |
+|---|---|---|---|
+| 2.6 kΩ under the diode and each mirror unit, cascodes doubled | 4.5 µA | 23.7 / -28.0 mV (60 values, extracted) | rows met at the three corners, IM3 0.4 to 0.6 dB worse; sample 6 then fails to converge at its operating point |
+| 2.6 kΩ at the present cascodes | 4.7 µA | 24 mV | mirror in triode at ss_cold, node A +42.5 mV |
+| 5.2 kΩ, cascodes doubled | 3.3 µA | 20 mV | node A +135 mV at ss_cold |
+| canceller current halved | 6.1 µA | -95 mV (extracted) | |
+| the stronger loop at the beat (Common mode in the filter's IM3) | not scanned | 27.2 mV over the 8 samples | all 8 samples met, -44.4 to -39.1 dBc; not taken because of the model row |
+
+The convergence failure is of the present design as well. Source stepping stalls near 1.35 V
+of supply in a latched state, one node high and the other low, with the two integrators of a
+node at opposite ends of w, and the present design fails the same way at seed 29 (seeds 1 to
+60, extracted core). The configuration runs without ngspice's transient fallback on purpose,
+so such a run fails. Two integrating DDAs on one node fight over their offsets, and one of them
+ends at a rail, so a finite DC gain of the second stage, or better-matched integrator legs,
+is the next step, together with the canceller's degeneration.
 
 ## Block decks and crossings
 
