@@ -254,17 +254,33 @@ filter and the cell were still caught. The crossing at ss_cold with low resistor
 capacitors gave -36.6 dBc against -33.8 dBc. Every row but one improved, but the model row,
 met on the present design, is missed at ss_cold, so the change was not taken.
 
-The model is pessimistic by 2.1 to 3.1 dB there because it credits only part of the
-transistors' gain. With the common-mode impedance zeroed below 20 MHz it predicts -46.4 dBc
-at tt, and above 20 MHz it changes IM3 by 0.6 to 0.9 dB, so it still takes the 5 MHz beat
-as the largest term. Three suspects were measured on one extracted cell at ss_cold, with a
-50 mV tone at 45 MHz and a 30 mV common-mode tone (scratch decks, plain ngspice on the signoff
-run's header, not committed). Gm moves with the input common mode by 6.30, 6.38 and
-4.12 mS/V at 0.5, 5 and 95 MHz, against 6.27 mS/V from the DC sweeps, so the DC slope holds at
-the beat. Gm moves with the output common mode by only 0.30 to 0.32 mS/V. The model's cutoff
-is 1.6 to 2.5 % above the transistors', so it picks the code above theirs (12 against 11 at
-ss_cold), and at their code it would read 0.5 dB lower. What the model overstates in the
-common-mode path is not yet found, and it must be before the change can be taken.
+The model is pessimistic by 1.3 to 3.1 dB there. Its parts were checked one at a time
+against the transistors at ss_cold, at code 11 where the twotone bench sits (scratch decks,
+plain ngspice on the signoff run's header and the extracted core, not committed):
+
+| quantity | model | transistors |
+|---|---|---|
+| node A tones at 45 / 50 MHz | 236 mV at -117 deg / 239 mV at -121 deg | 234 mV at -118 deg / 237 mV at -121 deg |
+| node A common mode at the 5 MHz beat | 7.27 mV at -116 deg | 7.59 mV at -115 deg |
+| output common mode at the 5 MHz beat | 6.14 mV at -158 deg | 6.18 mV at -157 deg |
+| node A common mode at 90 / 100 MHz | 3.78 / 2.79 mV | 4.39 / 3.55 mV |
+| one cell's third-order current, two tones of 0.236 V | 8.18 µA (DC fit) | 7.98 µA, in phase |
+| one cell's common-mode current at 5 MHz | 45.0 µA | 44.7 µA |
+| Gm against input common mode at 0.5 / 5 / 95 MHz | 6.27 mS/V (DC) | 6.30 / 6.38 / 4.12 mS/V |
+| Gm against output common mode at 0.5 / 5 MHz | not modelled | 0.30 / 0.32 mS/V |
+| products at 40 / 55 MHz at the output | 1.00 / 1.60 mV | 1.15 / 1.16 mV |
+
+Every part agrees within a few percent, but the sum does not. The four cells' third-order
+currents nearly cancel at the output. Gm1's and Gfb's reach it at 0.77 and 0.85 mV, 200 to 209
+deg apart, and all four leave 0.53 mV at the lower product and 0.82 mV at the upper, so a few percent
+or degrees in any term moves the total by decibels. The common-mode terms add to that
+remainder in different phases at the two products. The model makes the two products 4 dB
+apart, while the transistors make them equal. Scaling the model's common-mode terms above
+20 MHz to the slope measured at 95 MHz moves it by up to 0.6 dB, and at the transistors'
+code it reads 0.5 dB lower. Neither brings ss_cold within the row. The model's cutoff is 1.6
+to 2.5 % above the transistors', so it picks the code above theirs (12 against 11 at
+ss_cold). A model that holds the row on this design has to carry each cell's terms to within a
+few percent and degrees, which the present one does not, so the change was not taken.
 
 ## Fixed part of the banks
 
