@@ -251,8 +251,8 @@ Power was 21.37 mW, the technique row 4.09 dB (recoded to 1.1 %), and im3_mismat
 all eight samples (-44.4 to -39.1 dBc, every node within 27.2 mV of vcm). The drawn cell
 passed DRC, LVS and its start-up row (0.80, 0.84 and 1.45 us), and both planted faults of the
 filter and the cell were still caught. The crossing at ss_cold with low resistors and
-capacitors gave -36.6 dBc against -33.8 dBc. Every row but one improved, but the model row,
-met on the present design, is missed at ss_cold, so the change was not taken.
+capacitors gave -36.6 dBc against -33.8 dBc. Every row but one improved. The model row, met
+on the present design, is missed at ss_cold.
 
 The model is pessimistic by 1.3 to 3.1 dB there. Its parts were checked one at a time
 against the transistors at ss_cold, at code 11 where the twotone bench sits (scratch decks,
@@ -423,7 +423,7 @@ the canceller's error has a sigma of 8.7 µA per node, as the devices' area pred
 every node more than 30 mV from vcm had both its DDAs at the end of their range. Further
 attempts on copies of tracker.spice (op scans over 30 seeds, then the 8-sample run):
 
-| attempt | canceller error sigma | worst node over 30 seeds | result |
+| attempt | canceller error sigma | worst node - vcm (30 seeds unless given) | result |
 |---|---|---|---|
 | 2.6 kΩ under the diode and each mirror unit, cascodes doubled | 4.5 µA | 23.7 / -28.0 mV (60 values, extracted) | rows met at the three corners, IM3 0.4 to 0.6 dB worse; sample 6 then fails to converge at its operating point |
 | 2.6 kΩ at the present cascodes | 4.7 µA | 24 mV | mirror in triode at ss_cold, node A +42.5 mV |
