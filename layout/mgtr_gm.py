@@ -1,71 +1,24 @@
 import math
 import os
 import sys
+from pathlib import Path
 
 import klayout.db as db
 
-# transistors of mgtr_gm and its cmfb_dda (um): model, finger w, l, fingers, drain, gate, source
-DEVICES = {
-    "xmt1": ("nfet_01v8_lvt", 5.18, 0.31, 6, "outn", "inp", "sp"),
-    "xmt2": ("nfet_01v8_lvt", 5.18, 0.31, 6, "outp", "inn", "sn"),
-    "xmtail": ("nfet_01v8", 5, 0.5, 64, "tail", "vtg", "vss"),
-    "xst1": ("nfet_01v8_lvt", 4.3, 0.45, 4, "outn", "inp", "sst1"),
-    "xst2": ("nfet_01v8_lvt", 4.3, 0.45, 4, "outp", "inn", "sst2"),
-    "xct1": ("nfet_01v8", 4.3, 0.15, 16, "sst1", "vct", "vss"),
-    "xct2": ("nfet_01v8", 4.3, 0.15, 16, "sst2", "vct", "vss"),
-    "xml1": ("pfet_01v8", 4.94, 1, 84, "outp", "vctl", "lp"),
-    "xml2": ("pfet_01v8", 4.94, 1, 84, "outn", "vctl", "ln"),
-    "xmr": ("nfet_01v8_lvt", 1.94, 0.31, 1, "vtg", "icm", "smr"),
-    "xtr": ("nfet_01v8", 5, 0.5, 2, "tr", "vtg", "vss"),
-    "xpmr": ("pfet_01v8", 4.9, 0.5, 1, "vtg", "vbp", "vdd"),
-    "xsr": ("nfet_01v8_lvt", 1.08, 0.45, 1, "nsb", "icm", "ssr"),
-    "xcr": ("nfet_01v8", 4.3, 0.15, 1, "ssr", "vct", "vss"),
-    "xpsb1": ("pfet_01v8", 4, 0.5, 2, "nsb", "nsb", "vdd"),
-    "xpsb2": ("pfet_01v8", 4, 0.5, 1, "vct", "nsb", "vdd"),
-    "xnsb": ("nfet_01v8", 0.42, 2, 1, "vct", "vct", "vss"),
-    "xsup": ("pfet_01v8", 0.42, 8, 1, "nsu", "vss", "vdd"),
-    "xsus": ("nfet_01v8", 1, 0.15, 1, "nsu", "vct", "vss"),
-    "xsu": ("nfet_01v8", 0.42, 1, 1, "nsb", "nsu", "vss"),
-    "xcmfb.xm1": ("nfet_01v8_lvt", 4, 1, 1, "d1", "ocm", "s1"),
-    "xcmfb.xm2": ("nfet_01v8_lvt", 4, 1, 1, "d2", "vcm", "s1"),
-    "xcmfb.xmt1": ("nfet_01v8", 1.6, 0.5, 1, "s1", "vbn", "vss"),
-    "xcmfb.xp1": ("pfet_01v8", 1, 1, 32, "d1", "d1", "vdd"),
-    "xcmfb.xp2": ("pfet_01v8", 1, 1, 32, "d2", "d2", "vdd"),
-    "xcmfb.xp2n": ("pfet_01v8", 1, 1, 32, "nr", "d2", "vdd"),
-    "xcmfb.xnr": ("nfet_01v8_lvt", 1, 1, 32, "nr", "nr", "vss"),
-    "xcmfb.xp1n": ("pfet_01v8", 1, 1, 8, "ns", "d1", "vdd"),
-    "xcmfb.xns": ("nfet_01v8_lvt", 1, 1, 8, "ns", "ns", "vss"),
-    "xcmfb.xp1o": ("pfet_01v8", 1, 1, 16, "vfb", "d1", "vdd"),
-    "xcmfb.xnro": ("nfet_01v8_lvt", 1, 1, 16, "vfb", "nr", "vss"),
-    "xcmfb.xp2w": ("pfet_01v8", 1, 1, 1, "w", "d2", "vdd"),
-    "xcmfb.xnsw": ("nfet_01v8_lvt", 1, 1, 1, "w", "ns", "vss"),
-    "xcmfb.xm3": ("pfet_01v8", 2, 1, 16, "vfb", "w", "s3"),
-    "xcmfb.xnrx": ("nfet_01v8_lvt", 1, 1, 8, "vfb", "nr", "vss"),
-    "xcmfb.xnsx": ("nfet_01v8_lvt", 1, 1, 8, "vfb", "ns", "vss"),
-}
+import netlist
 
-# res_high_po (um): w, l, in parallel, lower end, upper end
-RESISTORS = {
-    "xrdp": (2.85, 1.59, 1, "tail", "sp"),
-    "xrdn": (2.85, 1.59, 1, "tail", "sn"),
-    "xrlp": (5.73, 0.51, 3, "lp", "vdd"),
-    "xrln": (5.73, 0.51, 3, "ln", "vdd"),
-    "xri1": (0.35, 20, 1, "inp", "icm"),
-    "xri2": (0.35, 20, 1, "inn", "icm"),
-    "xrr": (0.35, 4.3, 1, "smr", "tr"),
-    "xcmfb.xrsp": (0.35, 50, 1, "outp", "ocm"),
-    "xcmfb.xrsn": (0.35, 50, 1, "outn", "ocm"),
-    "xcmfb.xr3": (0.35, 34, 1, "vdd", "s3"),
-}
+SCHEMATICS = [Path(__file__).resolve().parents[1] / "design" / name
+              for name in ("mgtr_gm.spice", "cmfb_dda.spice")]
 
-# sky130_fd_pr__cap_mim_m3_1 (um): w, l, in parallel, top plate, bottom plate
-CAPACITORS = {
-    "xcmfb.xcw": (13.8, 13.8, 1, "w", "vdd"),
-}
+try:
+    DEVICES = netlist.flatten(SCHEMATICS, "mgtr_gm")
+except netlist.NetlistError as error:
+    sys.exit(f"mgtr_gm: {error}")
 
 # floorplan, bottom row first, units from left to right
 # a device's fingers (a resistor's parallel strips) are shared out over its units in
 # order, as evenly as they go; "~name" is a dummy against a unit of name
+# a resistor has its first node at the lower end, and its second there when written "-name"
 # a row whose names read the same both ways is drawn mirrored about its middle
 # the capacitors stand in one row above all of these
 DDA_NFET = ["xcmfb.xnrx", "xcmfb.xnr", "xcmfb.xnro", "xcmfb.xns", "xcmfb.xnsx"]
@@ -76,7 +29,7 @@ ROWS = [
     ("nfet", DDA_NFET + ["xcmfb.xnsw"] + DDA_NFET[::-1]),
     ("nfet", ["xsu", "xnsb", "xsus", "xcr", "xsr", "xmr", "~xcmfb.xm1", "xcmfb.xm1",
               "xcmfb.xm2", "~xcmfb.xm2", "xcmfb.xmt1"]),
-    ("res", ["xcmfb.xrsp", "xri1", "~xrdp", "xrdp", "xrdn", "~xrdn", "xri2", "xcmfb.xrsn",
+    ("res", ["xcmfb.xrsp", "xri1", "~xrdp", "-xrdp", "-xrdn", "~xrdn", "xri2", "xcmfb.xrsn",
              "xrr", "xcmfb.xr3"]),
     ("nfet", ["xmtail", "~xmt1", "xmt1", "xmt2", "xmt2", "xmt1", "~xmt1", "xmtail"]),
     ("nfet", ["xtr", "xmtail", "xct1", "xst1", "xst2", "xct2", "xct2", "xst2", "xst1", "xct1",
@@ -92,11 +45,13 @@ ROWS = [
               "xcmfb.xp2", "xcmfb.xp2n"]),
     ("pfet", ["xcmfb.xp2n", "xcmfb.xp1", "xcmfb.xp2", "xcmfb.xp1o", "xcmfb.xp1n", "xcmfb.xp1n",
               "xcmfb.xp1o", "xcmfb.xp2", "xcmfb.xp1", "xcmfb.xp2n"]),
-    ("res", ["xrlp", "xrln", "xrln", "xrlp", "xrlp", "xrln"]),
+    ("res", ["-xrlp", "-xrln", "-xrln", "-xrlp", "-xrlp", "-xrln"]),
 ]
 
 PORTS = ["inp", "inn", "outp", "outn", "vctl", "vfb", "vbn", "vbp", "vcm", "vdd", "vss"]
 PROBED = ["vct", "tail", "sp", "sn", "smr", "vtg"]
+# body of each kind: the row's taps, and the substrate under the resistors
+BODY = {"nfet": "vss", "pfet": "vdd", "res": "vss"}
 WIDE = {"vdd": 1.0, "vss": 1.0, "tail": 0.6, "outp": 0.6, "outn": 0.6, "sp": 0.6, "sn": 0.6,
         "lp": 0.6, "ln": 0.6}
 
@@ -194,11 +149,27 @@ def track_width(net):
     return nm(WIDE[net]) if net in WIDE else TRACK
 
 
-def parse(token):
-    name = token.lstrip("~")
-    if name not in DEVICES and name not in RESISTORS:
-        sys.exit(f"{token}: no such device")
-    return {"name": name, "dummy": token.startswith("~")}
+def ordered(net):
+    """Sort key that puts the dda's inner nets (xcmfb.d1) among the core's by their own names."""
+    return net.rsplit(".", 1)[-1], net
+
+
+def parse(token, kind):
+    name = token.removeprefix("~").removeprefix("-")
+    if name not in DEVICES:
+        sys.exit(f"ROWS: {token}: the schematic has no device {name}")
+    if DEVICES[name].kind != kind:
+        sys.exit(f"ROWS: {token}: a {DEVICES[name].model} in a {kind} row")
+    turned = token.startswith("-")
+    if turned and kind != "res":
+        sys.exit(f"ROWS: {token}: only a resistor can be turned")
+    return {"name": name, "dummy": token.startswith("~"), "turned": turned}
+
+
+def resistor_ends(unit):
+    """Nets at the lower and the upper end of a resistor unit."""
+    first, second, _ = DEVICES[unit["name"]].nets
+    return (second, first) if unit["turned"] else (first, second)
 
 
 def unit_counts():
@@ -207,13 +178,18 @@ def unit_counts():
     units = {}
     for row, (kind, tokens) in enumerate(ROWS):
         for index, token in enumerate(tokens):
-            if not token.startswith("~"):
-                units.setdefault(parse(token)["name"], []).append((row, index))
+            unit = parse(token, kind)
+            if not unit["dummy"]:
+                units.setdefault(unit["name"], []).append((row, index))
     counts = {}
-    for name, entry in list(DEVICES.items()) + list(RESISTORS.items()):
-        total = entry[3] if name in DEVICES else entry[2]
+    for name, device in DEVICES.items():
+        if device.kind == "cap":
+            continue
         places = units.get(name, [])
-        if len(places) > total or not places:
+        if not places:
+            sys.exit(f"{name}: the schematic has it, but no row of ROWS places it")
+        total = device.count
+        if len(places) > total:
             sys.exit(f"{name}: {total} fingers do not share out over {len(places)} units in ROWS")
         share, rest = divmod(total, len(places))
         for number, place in enumerate(places):
@@ -237,22 +213,23 @@ class Finger:
 def orient(units, index, groups):
     """Fingers of one unit; an odd unit turns to share a diffusion with a neighbour."""
     unit = units[index]
-    model, w, l, fingers, drain, gate, source = DEVICES[unit["name"]]
+    device = DEVICES[unit["name"]]
+    drain, gate, source, _ = device.nets
     count = unit["count"]
-    width, length = nm(w), nm(l)
+    width, length = nm(device.w), nm(device.l)
     start = source
     if count % 2:
         previous = groups[-1][-1] if groups and groups[-1] else None
         following = units[index + 1] if index + 1 < len(units) else None
         if previous and previous.right in (drain, source) and previous.width == width:
             start = previous.right
-        elif following and not following["dummy"] and following["name"] in DEVICES:
-            entry = DEVICES[following["name"]]
-            if nm(entry[1]) == width and source in (entry[4], entry[6]):
+        elif following and not following["dummy"]:
+            other = DEVICES[following["name"]]
+            if nm(other.w) == width and source in (other.nets[0], other.nets[2]):
                 start = drain
     nets = [start, drain if start == source else source]
-    return [Finger(unit["name"], model, gate, nets[i % 2], nets[(i + 1) % 2], width, length)
-            for i in range(count)]
+    return [Finger(unit["name"], device.model, gate, nets[i % 2], nets[(i + 1) % 2], width,
+                   length) for i in range(count)]
 
 
 def build_groups(units):
@@ -297,19 +274,16 @@ class Row:
 
     def __init__(self, kind, tokens, counts, row):
         self.kind = kind
-        units = [parse(token) for token in tokens]
+        units = [parse(token, kind) for token in tokens]
         for index, unit in enumerate(units):
             unit["count"] = counts.get((row, index))
-        self.body = "vdd" if kind == "pfet" else "vss"
+        self.body = BODY[kind]
         self.sd, self.gates, self.strips, self.shapes, self.lvt = [], [], [], [], []
         self.devices = []
         if kind == "res":
             self.place_resistors(units)
         else:
             fingers = finger_sequence(units)
-            for finger in fingers:
-                if not finger.model.startswith(kind):
-                    sys.exit(f"{finger.device}: a {finger.model} in a {kind} row")
             self.place_transistors(fingers)
             self.devices = [finger.device for finger in fingers]
 
@@ -362,9 +336,10 @@ class Row:
     def place_resistors(self, units):
         x = RES_MARGIN
         for index, unit in enumerate(units):
-            w, l, parallel, lower, upper = RESISTORS[unit["name"]]
-            segments = -(-nm(l) // RES_LONGEST)
-            width, length = nm(w), snap(nm(l) / segments)
+            device = DEVICES[unit["name"]]
+            lower, upper = resistor_ends(unit)
+            segments = -(-nm(device.l) // RES_LONGEST)
+            width, length = nm(device.w), snap(nm(device.l) / segments)
 
             # magic reads a body under 0.35 um long as too narrow, so draw at least that
             if length < RES_SHORTEST:
@@ -372,9 +347,11 @@ class Row:
                 length = RES_SHORTEST
             if unit["dummy"]:
                 neighbours = [units[i] for i in (index - 1, index + 1)
-                              if 0 <= i < len(units) and not units[i]["dummy"]]
-                if unit["name"] not in [other["name"] for other in neighbours]:
+                              if 0 <= i < len(units) and not units[i]["dummy"]
+                              and units[i]["name"] == unit["name"]]
+                if not neighbours:
                     sys.exit(f"~{unit['name']}: a dummy must stand against its resistor")
+                lower, _ = resistor_ends(neighbours[0])
                 x += width // 2
                 self.strips.append({"x": x, "width": width, "length": length, "lower": lower,
                                     "upper": lower, "bridge": None, "dummy": True,
@@ -402,21 +379,26 @@ class Row:
 
 def build(path):
     canvas = Canvas("mgtr_gm")
+    for name, device in DEVICES.items():
+        body = BODY.get(device.kind)
+        if body and device.nets[-1] != body:
+            sys.exit(f"{name}: body on {device.nets[-1]}, but a {device.kind} is drawn on {body}")
     counts = unit_counts()
     rows = [Row(kind, tokens, counts, row) for row, (kind, tokens) in enumerate(ROWS)]
 
-    # what was drawn against the tables
+    # what was drawn against the schematic
     drawn = {}
     for row in rows:
         for name in row.devices + [strip["name"] for strip in row.strips]:
             drawn[name] = drawn.get(name, 0) + 1
-    for name, entry in RESISTORS.items():
-        segments = -(-nm(entry[1]) // RES_LONGEST)
-        if drawn.get(name, 0) != entry[2] * segments:
-            sys.exit(f"{name}: {drawn.get(name, 0)} strips drawn for {entry[2]} x {segments}")
-    for name, entry in DEVICES.items():
-        if drawn.get(name, 0) != entry[3]:
-            sys.exit(f"{name}: {drawn.get(name, 0)} fingers drawn for {entry[3]}")
+    for name, device in DEVICES.items():
+        if device.kind == "res":
+            segments = -(-nm(device.l) // RES_LONGEST)
+            if drawn.get(name, 0) != device.count * segments:
+                sys.exit(f"{name}: {drawn.get(name, 0)} strips drawn for "
+                         f"{device.count} x {segments}")
+        elif device.kind != "cap" and drawn.get(name, 0) != device.count:
+            sys.exit(f"{name}: {drawn.get(name, 0)} fingers drawn for {device.count}")
 
     # a net is wired where it has more than one terminal, or is a port or a probe
     terminals = {}
@@ -444,12 +426,12 @@ def build(path):
         tracks = {}
         resistors = row.kind == "res"
         edge = (RES_HEAD + 80 if resistors else row.top) - TRACK_TOP
-        for net in sorted(below):
+        for net in sorted(below, key=ordered):
             tracks[("lower", net)] = (edge - track_width(net), edge)
             edge -= track_width(net) + TRACK_SPACE
         depth = max(-edge, TRACK_CLEARANCE + (0 if resistors else TAP_GAP + TAP_HEIGHT))
         edge = row.top - RES_HEAD - 80 + TRACK_TOP if resistors else row.pad_top + TRACK_CLEARANCE
-        for net in sorted(above):
+        for net in sorted(above, key=ordered):
             tracks[("upper", net)] = (edge, edge + track_width(net))
             edge += track_width(net) + TRACK_SPACE
         height = max(edge, row.pad_top + TRACK_CLEARANCE)
@@ -469,17 +451,18 @@ def build(path):
 
     # capacitors in a row of their own, over a channel with one track for each of their nets
     channel, plates = {}, []
-    if CAPACITORS:
+    capacitors = [device for device in DEVICES.values() if device.kind == "cap"]
+    if capacitors:
         edge = y + CHANNEL_GAP
-        for net in sorted({net for entry in CAPACITORS.values() for net in entry[3:]}):
+        for net in sorted({net for device in capacitors for net in device.nets}, key=ordered):
             channel[net] = (edge, edge + track_width(net))
             edge += track_width(net) + TRACK_SPACE
         # magic keeps every metal 3 but a plate's own 1.34 um from the capm
         highest = max([edge - TRACK_SPACE + 100]
-                      + [channel[entry[3]][1] + LANDING_RISE for entry in CAPACITORS.values()])
+                      + [channel[device.nets[0]][1] + LANDING_RISE for device in capacitors])
         bottom = highest + CAP_CLEARANCE
-        units = [(nm(w), nm(l), top, lower) for w, l, count, top, lower in CAPACITORS.values()
-                 for _ in range(count)]
+        units = [(nm(device.w), nm(device.l), *device.nets) for device in capacitors
+                 for _ in range(device.count)]
         x = snap((width - sum(unit[0] for unit in units) - CAP_SPACE * (len(units) - 1)) / 2)
         for w, l, top, lower in units:
             plates.append((x, bottom, x + w, bottom + l, top, lower))
@@ -489,13 +472,14 @@ def build(path):
                                               plates[-1][2] + CAP_ENCLOSURE, y0, y1))
 
     # metal 3 trunks over the rows join each net's tracks and carry the labels
-    trunked = sorted(net for net in lanes if len(lanes[net]) > 1 or net in PORTS + PROBED)
+    trunked = sorted((net for net in lanes if len(lanes[net]) > 1 or net in PORTS + PROBED),
+                     key=ordered)
     trunked += [net for net in PORTS if net not in lanes]
     wanted = {}
     for net in trunked:
         spans = lanes.get(net, [(width // 2 - 500, width // 2 + 500, 0, 0)])
         wanted[net] = sum(x0 + x1 for x0, x1, _, _ in spans) / (2 * len(spans))
-    order = sorted(trunked, key=lambda net: (wanted[net], net))
+    order = sorted(trunked, key=lambda net: (wanted[net], ordered(net)))
     places = {}
     edge = -math.inf
     for net in order:
@@ -533,7 +517,7 @@ def build(path):
     print(f"{path}: {box.width():.2f} x {box.height():.2f} um, {box.area():.0f} um2")
     print(f"  {len(rows)} rows, {len(trunked)} trunks")
     for name in sorted(LENGTHENED):
-        print(f"  {name}: drawn at l = {RES_SHORTEST / 1000:g} um for {RESISTORS[name][1]:g} um")
+        print(f"  {name}: drawn at l = {RES_SHORTEST / 1000:g} um for {DEVICES[name].l:g} um")
 
 
 def draw_row(canvas, row, left, origin, tracks, lanes):

@@ -46,11 +46,11 @@ have 1 um tracks, and tail, sp, sn, lp, ln, outp and outn 0.6 um tracks. Each tr
 has a body tap strip under its diffusion, strapped at both ends, and the pfet rows share one
 n-well.
 
-The capacitor row holds the units of `CAPACITORS` side by side, 2 um apart. Each has a metal 3
-bottom plate 0.2 um around its capm and a via3 array on a 1 um pitch to a metal 4 top plate. A
-channel under the row holds one metal 2 track for each of their nets (vdd and w), which the
-trunks reach. The bottom plate comes down to its track as a metal 3 tab, and the top plate
-as a metal 4 strip onto a metal 3 landing. Every other piece of metal 3 is kept 1.4 um from
+The capacitor row holds the units of every cap_mim_m3_1 side by side, 2 um apart. Each has a
+metal 3 bottom plate 0.2 um around its capm and a via3 array on a 1 um pitch to a metal 4 top
+plate. A channel under the row holds one metal 2 track for each of their nets (vdd and w),
+which the trunks reach. The bottom plate comes down to its track as a metal 3 tab, and the top
+plate as a metal 4 strip onto a metal 3 landing. Every other piece of metal 3 is kept 1.4 um from
 capm, because Magic asks 1.34 um between capm and unrelated metal 3, and nothing is drawn
 under the capacitors.
 
@@ -70,18 +70,31 @@ these labels must stay.
 
 ## Redrawing after a change
 
-`DEVICES` holds every transistor of the two schematics with its finger width and length, its
-finger count and its drain, gate and source. `RESISTORS` holds every res_high_po with w, l,
-the count in parallel and its two ends. `CAPACITORS` holds every cap_mim_m3_1 with w, l, the
-count in parallel, its top plate and its bottom plate. DDA devices carry the prefix `xcmfb.`.
-A change of size or finger count is made in these tables alone.
+The script reads every device from `design/mgtr_gm.spice` and `design/cmfb_dda.spice`
+through `layout/netlist.py`, so a change of size, finger count or net is made in the
+schematic alone. The instance xcmfb is flattened through its ports, and the devices and inner
+nets of the DDA carry the prefix `xcmfb.` (xcmfb.xm1, xcmfb.d1).
+
+| model | nodes in order | drawn as |
+|---|---|---|
+| nfet_01v8, nfet_01v8_lvt, pfet_01v8 | drain, gate, source, body | m fingers of w by l |
+| res_high_po | first end, second end, body | m strips in parallel |
+| cap_mim_m3_1 | top plate, bottom plate | m units of w by l |
+
+Where mult is given it must equal m, and ad, as, pd and ps are not read. A transistor's body
+must be the net of its row's taps (vss for an nfet, vdd for a pfet), and a resistor's body
+vss. The reader stops the script, naming the file and line, at a missing file, at any
+statement in a cell other than an instance, at a model that is neither one of these nor a cell
+of the two files, and at a device without w or l.
 
 `ROWS` lists the units of each row from left to right. A device's fingers are shared out over
 its units in order, as evenly as they go, the first units taking one more where the count does
 not divide. A row whose names read the same both ways is drawn as two mirrored halves, and an
-odd unit is turned so that it shares a diffusion with its neighbour. `ROWS` changes only when
-a device is added, removed or moved, or when the loads need another number of rows (a load
-row holds about 44 fingers at the present width). The capacitors need no entry in `ROWS`.
+odd unit is turned so that it shares a diffusion with its neighbour. A resistor has its first
+node at the lower end, unless its units are written `-name` (xrdp, xrdn, xrlp and xrln), which
+puts the second node there. `ROWS` changes only when a device is added, removed or moved, or
+when the loads need another number of rows (a load row holds about 44 fingers at the present
+width). The capacitors need no entry in `ROWS`.
 
 A resistor longer than 5 um is folded into equal strips in series, joined in li at
 alternate ends (xri1 and xri2 are four strips of 5 um, xr3 seven of 4.855 um, xrsp and xrsn
@@ -90,10 +103,11 @@ which is 0.51 um of drawn length, so a shorter resistor is drawn at 0.51 um and 
 prints its name. LVS compares
 resistor lengths within 1 %, so the schematic must give such a resistor l = 0.51 um.
 
-The script stops when a device of the tables is missing from `ROWS`, when `ROWS` names a
-device that the tables do not hold, when a device has fewer fingers than units, when a dummy
-does not stand against its own device, or when a capacitor finds no room for its metal 3
-columns over the channel. It prints the cell's size.
+The script stops when a device of the schematic is missing from `ROWS`, when `ROWS` names a
+device that the schematic does not hold or puts it in a row of another kind, when a body is
+not on its row's net, when a device has fewer fingers than units, when a dummy does not stand
+against its own device, or when a capacitor finds no room for its metal 3 columns over the
+channel. It prints the cell's size.
 
 ## Checks
 
