@@ -5,6 +5,8 @@ BENCH ?= ac
 CORNER ?= tt
 PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# the corners of signoff/tracker.limits.toml
+LOCKED_CORNERS := tt ss_cold ff_hot ss_hot ss_cold_rlow
 
 .PHONY: all setup bench filter blocks cell-sweep bank-im3 crossings signoff pytest test clean
 .PHONY: gds extracted plot response datasheet im3-levels iip3 cutoff-curve noise-curve model-curves
@@ -16,11 +18,11 @@ setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy matplotlib pytest
 
 # one bench at one corner, while designing
-bench:
+bench: extracted
 	$(SIGNOFF) sim signoff/tracker.toml $(BENCH) --corner $(CORNER)
 
 # the main job: the whole filter at the typical corner
-filter:
+filter: extracted
 	$(SIGNOFF) sim signoff/tracker.toml function --corner tt
 	$(SIGNOFF) sim signoff/tracker.toml ac --corner tt
 
@@ -36,14 +38,15 @@ blocks:
 		grep -E '^[a-z0-9_]+ *= ' build/blocks/$$deck.log; \
 	done
 
-# one transconductor's dc transfer and static two-tone im3 at the three corners
-cell-sweep:
-	for corner in tt ss_cold ff_hot; do \
+# one transconductor's dc transfer, static two-tone im3 and g1 and g3 of each pair,
+# at every locked corner
+cell-sweep: extracted
+	for corner in $(LOCKED_CORNERS); do \
 		$(SIGNOFF) sim signoff/tracker.toml mgtr_gm_dc --corner $$corner || exit 1; \
 	done
 
 # the node-a bank alone at node a's two-tone swing, typical and fast-hot
-bank-im3:
+bank-im3: extracted
 	$(SIGNOFF) sim signoff/tracker.toml capbank6_im3 --corner tt
 	$(SIGNOFF) sim signoff/tracker.toml capbank6_im3 --corner ff_hot
 
@@ -54,7 +57,7 @@ crossings:
 # layout of the transconductor core, drawn by its script on a Python that has klayout
 gds: build/gds/mgtr_gm.gds
 
-build/gds/mgtr_gm.gds: layout/mgtr_gm.py
+build/gds/mgtr_gm.gds: layout/mgtr_gm.py layout/netlist.py design/mgtr_gm.spice design/cmfb_dda.spice
 	$(PYTHON_EXE) layout/mgtr_gm.py $@
 
 # the core's extracted netlist with its parallel fingers merged, which every tracker row simulates

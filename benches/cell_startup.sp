@@ -1,4 +1,4 @@
-cell_startup: one transconductor connected as the damping cell, 10 us supply ramp from zero, settling of the output common mode and vct
+cell_startup: one transconductor connected as the damping cell, 10 us supply ramp from zero, settling of the output common mode and the secondary-pair servo (vls)
 .include ../design/bias_mirror.spice
 .include ../design/cmfb_dda.spice
 .include ../design/mgtr_gm.spice
@@ -19,12 +19,12 @@ cloadn outn 0 1p
 * reference: the operating point at full supply
 op
 let idd_ma = -i(vsup)*1e3
-let vct = v(xdut.vct)
-print idd_ma vct
+let vls = v(xdut.vls)
+print idd_ma vls
 let vcm_op = v(vcm)
-let vct_op = v(xdut.vct)
+let vls_op = v(xdut.vls)
 set vcm_op = "$&vcm_op"
-set vct_op = "$&vct_op"
+set vls_op = "$&vls_op"
 set t0 = "$&tzero"
 let supply = @vsup[dc]
 set supply = "$&supply"
@@ -36,28 +36,28 @@ set tfinal = "$&tfinal"
 alter vsup pwl = [ 0 0 $&tramp $supply ]
 tran 2n $tstop 0 2n
 let cm = (v(outp) + v(outn))/2
-let ct = v(xdut.vct)
+let ls = v(xdut.vls)
 meas tran cm_end find cm at=$tfinal
 meas tran vcm_end find v(vcm) at=$tfinal
-meas tran ct_end find ct at=$tfinal
+meas tran ls_end find ls at=$tfinal
 
-* a stable wrong state prints no figure: output away from vcm, or vct off
+* a stable wrong state prints no figure: output away from vcm, or the servo's sinks off
 let off_state = 0
-if abs(cm_end - vcm_end) > 0.05 or ct_end < 0.3
+if abs(cm_end - vcm_end) > 0.05 or ls_end < 0.3
   let off_state = 1
 end
-if abs(vcm_end - $vcm_op) > 0.01 or abs(ct_end - $vct_op) > 0.01
+if abs(vcm_end - $vcm_op) > 0.01 or abs(ls_end - $vls_op) > 0.01
   let off_state = 1
 end
 
 * settling: the last time each signal is more than 10 mv from its final value
 let dev = abs(cm - cm_end)
 meas tran ts_cm when dev=0.01 cross=last
-let dev = abs(ct - ct_end)
-meas tran ts_ct when dev=0.01 cross=last
+let dev = abs(ls - ls_end)
+meas tran ts_ls when dev=0.01 cross=last
 let settle = ts_cm
-if ts_ct > settle
-  let settle = ts_ct
+if ts_ls > settle
+  let settle = ts_ls
 end
 let settle_us = (settle - $t0)*1e6
 if settle_us < 0
@@ -67,7 +67,7 @@ end
 * a wrong end state is a failure of the cell, so its line does not start with "Error:",
 * which would void the run instead of failing the row
 if off_state > 0
-  echo "no figure: the cell ends away from its operating point: output $&cm_end, vcm $&vcm_end, vct $&ct_end"
+  echo "no figure: the cell ends away from its operating point: output $&cm_end, vcm $&vcm_end, vls $&ls_end"
 else
   echo "settle_us = $&settle_us"
 end

@@ -2,6 +2,7 @@ cm_impedance: common-mode voltage of node a and the output per common-mode curre
 .include ../design/tracker.spice
 .include common/fixture.sp
 .include common/bias_check.sp
+.include common/bias_check_secondary.sp
 vinp sp cmsrc dc 0 ac 0
 vinn sn cmsrc dc 0 ac 0
 

@@ -2,6 +2,7 @@ cmfb: loop gain of each node's common-mode loop at codes 0 and 63, broken at the
 .include ../design/tracker.spice
 .include common/fixture.sp
 .include common/bias_check.sp
+.include common/bias_check_secondary.sp
 vinp sp cmsrc dc 0 ac 0
 vinn sn cmsrc dc 0 ac 0
 

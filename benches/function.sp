@@ -3,6 +3,7 @@ function: whole filter from its operating point, 10 and 500 mhz at -12 dbm each,
 .include common/fixture.sp
 .include common/find_code.sp
 .include common/bias_check.sp
+.include common/bias_check_secondary.sp
 
 vinp1 sp xp dc 0 ac 0.5 sin(0 0.11235 10e6)
 vinp2 xp cmsrc sin(0 0.11235 500e6)

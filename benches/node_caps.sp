@@ -2,6 +2,7 @@ node_caps: capacitance and conductance per side of each filter node at codes 0 a
 .include ../design/tracker.spice
 .include common/fixture.sp
 .include common/bias_check.sp
+.include common/bias_check_secondary.sp
 vinp sp cmsrc dc 0 ac 0
 vinn sn cmsrc dc 0 ac 0
 

@@ -3,6 +3,7 @@ noise: input-referred noise at 10 mhz, source excluded, 100 mhz code
 .include common/fixture.sp
 .include common/find_code.sp
 .include common/bias_check.sp
+.include common/bias_check_secondary.sp
 vinp sp cmsrc dc 0 ac 0.5
 vinn sn cmsrc dc 0 ac -0.5
 

@@ -2,6 +2,7 @@ response: gain against frequency at the codes nearest 50, 100 and 150 mhz
 .include ../design/tracker.spice
 .include common/fixture.sp
 .include common/bias_check.sp
+.include common/bias_check_secondary.sp
 vinp sp cmsrc dc 0 ac 0.5
 vinn sn cmsrc dc 0 ac -0.5
 

@@ -1,4 +1,4 @@
-startup: 10 us supply ramp from zero at codes 0 and 63, settling of the output common mode and the four vct
+startup: 10 us supply ramp from zero at codes 0 and 63, settling of the output common mode and the four secondary-pair servos (vls)
 .include ../design/tracker.spice
 .include common/fixture.sp
 vinp sp cmsrc dc 0
@@ -15,10 +15,10 @@ op
 let vcm_op = v(vcm)
 let cma_op = (v(xdut.ap) + v(xdut.an))/2
 let cmb_op = (v(outp) + v(outn))/2
-let ct1_op = v(xdut.xgm1.vct)
-let ct2_op = v(xdut.xgfb.vct)
-let ct3_op = v(xdut.xgm2.vct)
-let ct4_op = v(xdut.xgd.vct)
+let ct1_op = v(xdut.xgm1.vls)
+let ct2_op = v(xdut.xgfb.vls)
+let ct3_op = v(xdut.xgm2.vls)
+let ct4_op = v(xdut.xgd.vls)
 set vcm_op = "$&vcm_op"
 set cma_op = "$&cma_op"
 set cmb_op = "$&cmb_op"
@@ -48,10 +48,10 @@ foreach code 0 63
   tran 2n $tstop 0 2n
   let cmb = (v(outp) + v(outn))/2
   let cma = (v(xdut.ap) + v(xdut.an))/2
-  let ct1 = v(xdut.xgm1.vct)
-  let ct2 = v(xdut.xgfb.vct)
-  let ct3 = v(xdut.xgm2.vct)
-  let ct4 = v(xdut.xgd.vct)
+  let ct1 = v(xdut.xgm1.vls)
+  let ct2 = v(xdut.xgfb.vls)
+  let ct3 = v(xdut.xgm2.vls)
+  let ct4 = v(xdut.xgd.vls)
   meas tran cmb_end find cmb at=$tfinal
   meas tran cma_end find cma at=$tfinal
   meas tran vcm_end find v(vcm) at=$tfinal
@@ -61,7 +61,7 @@ foreach code 0 63
   meas tran ct4_end find ct4 at=$tfinal
 
   * the final state must be the operating point, not a stable wrong one:
-  * both nodes near vcm, and vcm and every vct as the operating point has them
+  * both nodes near vcm, and vcm and every servo as the operating point has them
   let off_state = 0
   if abs(cma_end - vcm_end) > 0.05 or abs(cmb_end - vcm_end) > 0.05
     let off_state = 1
@@ -73,7 +73,7 @@ foreach code 0 63
     let off_state = 1
   end
   if off_state > 0
-    echo "Error: code $code ends away from the operating point: node a $&cma_end, output $&cmb_end, vcm $&vcm_end, vct $&ct1_end $&ct2_end $&ct3_end $&ct4_end"
+    echo "Error: code $code ends away from the operating point: node a $&cma_end, output $&cmb_end, vcm $&vcm_end, vls $&ct1_end $&ct2_end $&ct3_end $&ct4_end"
   end
 
   * settling: the last time each signal is more than 10 mv from its final value

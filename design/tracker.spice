@@ -30,34 +30,6 @@ xcxan an vctla sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=1
 xcxbp outp vctlb sky130_fd_pr__cap_mim_m3_1 w=29.15 l=29.15 m=1
 xcxbn outn vctlb sky130_fd_pr__cap_mim_m3_1 w=29.15 l=29.15 m=1
 
-* cross-node cancellation
-* The cells pass common mode with nearly their full Gm, so node a and node b form a
-* regenerative common-mode loop through gm2 and gfb. Each node's common mode, sensed by
-* two capacitors into a cascoded pfet diode, is mirrored 8:1 onto the other node's load
-* gates against the cell that couples them. The diode current and the sink under the
-* mirror come from the same vnc, so both turn on together on the power-up ramp.
-xcsb1 outp xsb sky130_fd_pr__cap_mim_m3_1 w=9.2 l=9.2 m=1
-xcsb2 outn xsb sky130_fd_pr__cap_mim_m3_1 w=9.2 l=9.2 m=1
-xpdb zdb xsb vdd vdd sky130_fd_pr__pfet_01v8 w=5.6 l=0.35 ad=1.62 as=1.62 pd=11.78 ps=11.78 mult=1 m=1
-xpkb xsb vss zdb vdd sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=1 m=1
-xnbb xsb vnc vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=16 m=16
-xpob ycb xsb vdd vdd sky130_fd_pr__pfet_01v8 w=5.6 l=0.35 ad=1.62 as=1.62 pd=11.78 ps=11.78 mult=8 m=8
-xpcb vctla vss ycb vdd sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=4 m=4
-xncb vctla vnc vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=128 m=128
-xcsa1 ap xsa sky130_fd_pr__cap_mim_m3_1 w=9.2 l=9.2 m=1
-xcsa2 an xsa sky130_fd_pr__cap_mim_m3_1 w=9.2 l=9.2 m=1
-xpda zda xsa vdd vdd sky130_fd_pr__pfet_01v8 w=5.6 l=0.35 ad=1.62 as=1.62 pd=11.78 ps=11.78 mult=1 m=1
-xpka xsa vss zda vdd sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=1 m=1
-xnba xsa vnc vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=16 m=16
-xpoa yca xsa vdd vdd sky130_fd_pr__pfet_01v8 w=5.6 l=0.35 ad=1.62 as=1.62 pd=11.78 ps=11.78 mult=8 m=8
-xpca vctlb vss yca vdd sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=4 m=4
-xnca vctlb vnc vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=128 m=128
-
-* sink gate, low overdrive
-* the sinks must stay saturated with the load gates near 0.22 v at ss_cold
-xpv3 vnc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5.6 l=0.5 ad=1.62 as=1.62 pd=11.78 ps=11.78 mult=1 m=1
-xnv2 vnc vnc vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=16 m=16
-
 * wire loads, estimated
 cwire_rcp rcp vss 20f
 cwire_rcn rcn vss 20f

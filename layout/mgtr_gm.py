@@ -27,29 +27,29 @@ LOADS_SWAPPED = ["~xml2", "xml2", "xml1", "xml1", "xml2", "~xml2"]
 ROWS = [
     ("nfet", DDA_NFET + DDA_NFET[::-1]),
     ("nfet", DDA_NFET + ["xcmfb.xnsw"] + DDA_NFET[::-1]),
-    ("nfet", ["xsu", "xnsb", "xsus", "xcr", "xsr", "xmr", "~xcmfb.xm1", "xcmfb.xm1",
-              "xcmfb.xm2", "~xcmfb.xm2", "xcmfb.xmt1"]),
-    ("res", ["xcmfb.xrsp", "xri1", "~xrdp", "-xrdp", "-xrdn", "~xrdn", "xri2", "xcmfb.xrsn",
-             "xrr", "xcmfb.xr3"]),
-    ("nfet", ["xmtail", "~xmt1", "xmt1", "xmt2", "xmt2", "xmt1", "~xmt1", "xmtail"]),
-    ("nfet", ["xtr", "xmtail", "xct1", "xst1", "xst2", "xct2", "xct2", "xst2", "xst1", "xct1",
-              "xmtail", "xtr"]),
+    ("nfet", ["~xcmfb.xm1", "xcmfb.xm1", "xcmfb.xm2", "~xcmfb.xm2", "xcmfb.xmt1", "xnref",
+              "xskp", "xskn", "xcr", "xsr", "~xst1", "xst1", "xct1", "xct2", "xst2", "~xst2"]),
+    ("res", ["xcmfb.xrsp", "xri1", "~xrdp", "-xrdp", "-xrdn", "-xrdn", "-xrdp", "~xrdp", "xri2",
+             "xcmfb.xrsn", "xrr", "xcmfb.xr3"]),
+    ("nfet", ["xmtail", "~xmt1", "xmt1", "xmt2", "xmt2", "xmt1", "~xmt1", "xmtail", "xtr", "xmr"]),
+    ("nfet", ["xmtail", "~xmt2", "xmt2", "xmt1", "xmt1", "xmt2", "~xmt2", "xmtail"]),
+    ("res", ["xrsp", "xrsn", "xrgp", "-xrgn"]),
     ("pfet", LOADS),
     ("pfet", LOADS_SWAPPED),
     ("pfet", LOADS),
     ("pfet", LOADS_SWAPPED),
-    ("pfet", ["xsup", "xpmr", "xpsb1", "xpsb2", "xcmfb.xm3"]),
+    ("pfet", ["xpct", "xpd", "xpm", "xpmr", "xptg", "xcmfb.xm3"]),
     ("pfet", ["xcmfb.xp2n", "xcmfb.xp1", "xcmfb.xp2", "xcmfb.xp1o", "xcmfb.xp2w", "xcmfb.xp1o",
               "xcmfb.xp2", "xcmfb.xp1", "xcmfb.xp2n"]),
     ("pfet", ["xcmfb.xp2n", "xcmfb.xp2", "xcmfb.xp1", "xcmfb.xp1n", "xcmfb.xp1n", "xcmfb.xp1",
               "xcmfb.xp2", "xcmfb.xp2n"]),
     ("pfet", ["xcmfb.xp2n", "xcmfb.xp1", "xcmfb.xp2", "xcmfb.xp1o", "xcmfb.xp1n", "xcmfb.xp1n",
               "xcmfb.xp1o", "xcmfb.xp2", "xcmfb.xp1", "xcmfb.xp2n"]),
-    ("res", ["-xrlp", "-xrln", "-xrln", "-xrlp", "-xrlp", "-xrln"]),
+    ("res", ["-xrlp", "-xrln", "-xrln", "-xrlp"]),
 ]
 
 PORTS = ["inp", "inn", "outp", "outn", "vctl", "vfb", "vbn", "vbp", "vcm", "vdd", "vss"]
-PROBED = ["vct", "tail", "sp", "sn", "smr", "vtg"]
+PROBED = ["vct", "tail", "sp", "sn", "smr", "vtg", "tgm", "vls", "g1", "g2", "gcm"]
 # body of each kind: the row's taps, and the substrate under the resistors
 BODY = {"nfet": "vss", "pfet": "vdd", "res": "vss"}
 WIDE = {"vdd": 1.0, "vss": 1.0, "tail": 0.6, "outp": 0.6, "outn": 0.6, "sp": 0.6, "sn": 0.6,

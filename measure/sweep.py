@@ -1,5 +1,6 @@
 import argparse
 import math
+import os
 import sys
 
 import numpy as np
@@ -10,6 +11,14 @@ from measure.spectrum import MeasureError, figure_line, read_wrdata
 # two tones as cycles of one record: 9 and 10, so 2f1 - f2 and 2f2 - f1 fall on 8 and 11
 CYCLES = (9, 10)
 POINTS = 4096
+
+# g1 and g3 fit
+FIT_SPAN = 0.3
+FIT_ORDER = 5
+FIT_POINTS = 21
+
+# sweeps of each pair alone, written beside the cell's with these suffixes
+PARTS = ("mt", "st")
 
 
 def read_sweep(path):
@@ -54,6 +63,74 @@ def slope(swept, current, at=0.0):
     return rise / (2 * step)
 
 
+def fit(swept, current, span=FIT_SPAN):
+    """g1 in S and g3 in S/V^2 of a fifth-order polynomial fitted over -span..span."""
+    margin = 1e-9
+    if swept[0] > -span + margin or swept[-1] < span - margin:
+        raise MeasureError(
+            f"the sweep covers {swept[0]:.3f} to {swept[-1]:.3f} V, the fit needs +-{span:.3f} V"
+        )
+    inside = np.abs(swept) <= span + margin
+    if np.count_nonzero(inside) < FIT_POINTS:
+        raise MeasureError(f"only {np.count_nonzero(inside)} sweep points within +-{span:.3f} V")
+    if not np.all(np.isfinite(current[inside])):
+        raise MeasureError("the sweep holds a current that is not finite")
+
+    # fitted on v/span to keep the basis well conditioned
+    scaled = np.polynomial.polynomial.polyfit(swept[inside] / span, current[inside], FIT_ORDER)
+    coefficients = scaled / span ** np.arange(FIT_ORDER + 1)
+    return float(coefficients[1]), float(coefficients[3])
+
+
+def part_path(path, part):
+    """The sweep of one pair alone beside the cell's: cm0.dat gives cm0_mt.dat."""
+    root, extension = os.path.splitext(path)
+    return f"{root}_{part}{extension}"
+
+
+def terms(paths):
+    """g1 in mS and g3 in mS/V^2 of the cell and of each pair alone, per file and worst.
+
+    The headline cell and main-pair terms are those of the file with the largest
+    g3_ratio, and the secondary pair's those of the file where its g3 is least positive.
+    """
+    if not paths:
+        raise MeasureError("no sweep file given")
+    values = {}
+    ratios = {}
+    secondary = {}
+    for label, path in paths:
+        sweeps = [("cell", path)] + [(part, part_path(path, part)) for part in PARTS]
+        for name, file in sweeps:
+            g1, g3 = fit(*read_sweep(file))
+            values[f"g1_{name}_{label}"] = g1 * 1e3
+            values[f"g3_{name}_{label}"] = g3 * 1e3
+
+        # the signs of g3 are read against the cell's own slope
+        rising = values[f"g1_cell_{label}"]
+        if not rising > 0:
+            raise MeasureError(f"{path}: the cell's g1 is {rising:.4g} mS, not positive")
+        main = values[f"g3_mt_{label}"]
+        if abs(main) * FIT_SPAN**2 <= 1e-6 * abs(values[f"g1_mt_{label}"]):
+            raise MeasureError(f"{part_path(path, 'mt')}: the main pair alone has no g3 to compare with")
+        ratios[label] = abs(values[f"g3_cell_{label}"]) / abs(main)
+        values[f"g3_ratio_{label}"] = ratios[label]
+        secondary[label] = values[f"g3_st_{label}"]
+
+    worst_ratio = max(ratios, key=ratios.get)
+    worst_secondary = min(secondary, key=secondary.get)
+    headline = {
+        "g1_cell": values[f"g1_cell_{worst_ratio}"],
+        "g3_cell": values[f"g3_cell_{worst_ratio}"],
+        "g1_mt": values[f"g1_mt_{worst_ratio}"],
+        "g3_mt": values[f"g3_mt_{worst_ratio}"],
+        "g1_st": values[f"g1_st_{worst_secondary}"],
+        "g3_st": values[f"g3_st_{worst_secondary}"],
+        "g3_ratio": ratios[worst_ratio],
+    }
+    return {**values, **headline}
+
+
 def figures(paths, amplitudes):
     """Per file and worst over the files: Gm at zero in mS and IM3 at each amplitude."""
     if not paths:
@@ -75,7 +152,8 @@ def figures(paths, amplitudes):
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m measure.sweep",
-        description="Static two-tone IM3 of DC transfer curves, read from $SIGNOFF_DIR.",
+        description="Static two-tone IM3 of DC transfer curves, and g1 and g3 of the cell and of "
+        "each pair alone (NAME with _mt or _st before its extension), read from $SIGNOFF_DIR.",
     )
     parser.add_argument("--file", action="append", required=True, metavar="LABEL=NAME",
                         help="a sweep and its label, for example cm0=mgtr_gm_dc_cm0.dat")
@@ -91,6 +169,7 @@ def main(argv=None):
                 raise MeasureError(f"--file {item!r} is not LABEL=NAME")
             paths.append((label, data_path(name)))
         values = figures(paths, arguments.amplitude)
+        values.update(terms(paths))
     except MeasureError as error:
         print(f"measure.sweep: {error}", file=sys.stderr)
         return 1

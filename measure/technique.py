@@ -12,6 +12,7 @@ TRACKER = ROOT / "design" / "tracker.spice"
 FIXTURE = ROOT / "benches" / "common" / "fixture.sp"
 FIND_CODE = ROOT / "benches" / "common" / "find_code.sp"
 BIAS_CHECK = ROOT / "benches" / "common" / "bias_check.sp"
+SECONDARY_CHECK = ROOT / "benches" / "common" / "bias_check_secondary.sp"
 TWOTONE = ROOT / "benches" / "twotone.sp"
 
 F1, F2, WINDOW = 45e6, 50e6, 400e-9
@@ -54,6 +55,13 @@ def twotone_parts(text):
             f"twotone.sp: expected 4 tone sources and 1 tran, found {len(sources)} and {len(trans)}"
         )
     return sources, trans[0]
+
+
+def bias_checks(secondary=True):
+    """Includes of the operating-point check, without its control-gate part for the copy
+    whose vct sits at vss."""
+    checks = [BIAS_CHECK, SECONDARY_CHECK] if secondary else [BIAS_CHECK]
+    return [f".include {check}" for check in checks]
 
 
 def deck(title, header, netlist, sources, find_code, bias, tran, data, tracker=TRACKER):
@@ -120,19 +128,16 @@ def run(folder, header, netlist, tracker=TRACKER):
     copy.write_text(text)
 
     # original at its own 100 MHz code
-    bias = [f".include {BIAS_CHECK}"]
     title = "technique: secondary pair on, 100 mhz code"
-    text = deck(title, header, netlist, sources, FIND_CODE, bias, tran, "on.dat", tracker)
+    text = deck(title, header, netlist, sources, FIND_CODE, bias_checks(), tran, "on.dat", tracker)
     output = simulate(folder, "on", text)
     on = results(folder, "on", output)
 
     # copy recoded to the original's cutoff
     target = folder / "find_code_off.sp"
     target.write_text(retarget(find_code, on["fc"]))
-    # bias_check.sp would void this run because vct sits at vss, so only idd is printed
-    bias = [".control", "op", "let idd_ma = -i(vsup)*1e3", "print idd_ma", ".endc"]
     title = "technique: secondary pair held off, recoded to the same cutoff"
-    text = deck(title, header, copy, sources, target, bias, tran, "off.dat", tracker)
+    text = deck(title, header, copy, sources, target, bias_checks(secondary=False), tran, "off.dat", tracker)
     output = simulate(folder, "off", text)
     off = results(folder, "off", output)
 

@@ -226,7 +226,7 @@ def test_garbled_report_fails(tmp_path, file, old, new, message):
 def test_limits_are_read_through_include(monkeypatch):
     monkeypatch.chdir(ROOT)
     corners, rows = tables.read_config("signoff/tracker.toml")
-    assert [corner["name"] for corner in corners] == ["tt", "ss_cold", "ff_hot"]
+    assert [corner["name"] for corner in corners] == ["tt", "ss_cold", "ff_hot", "ss_hot", "ss_cold_rlow"]
     names = [row["name"] for row in rows]
     assert {"function_tt", "im3", "model_im3", "ripple"} <= set(names)
 

@@ -93,6 +93,74 @@ def test_retarget_without_literal_raises(old, new):
         technique.retarget(text, 101e6)
 
 
+# operating-point check of the original and of the copy
+
+def biased_filter(vct, vtg=1.2, vls=1.2):
+    """A stand-in for the filter with the nets that the operating-point check reads."""
+    cell = [".subckt cell ref", f"vvct vct ref {vct}", f"vvtg vtg ref {vtg}", f"vvls vls ref {vls}"]
+    cell += [f"v{net} {net} ref 0.2" for net in ("sp", "sn", "smr")]
+    nodes = [".subckt filter ref", *(f"x{name} ref cell" for name in ("gm1", "gfb", "gm2", "gd"))]
+    nodes += ["vap ap ref 0.9", "van an ref 0.9"]
+    top = ["vsup vdd 0 1.8", "rsup vdd 0 1k", "vcmsrc vcm 0 0.9", "vop outp 0 0.9", "von outn 0 0.9", "xdut 0 filter"]
+    return ["bias check stand-in", *cell, ".ends", *nodes, ".ends", *top]
+
+
+def run_checks(folder, vct, secondary, vtg=1.2, vls=1.2):
+    deck = biased_filter(vct, vtg, vls) + technique.bias_checks(secondary) + [".end"]
+    return ngspice.simulate(folder, "checks", "\n".join(deck) + "\n")
+
+
+def test_both_checks_pass_a_biased_filter(tmp_path):
+    log = run_checks(tmp_path, vct=1.8, secondary=True)
+    assert ngspice.read_value(log, "vct_gd") == pytest.approx(1.8)
+    assert ngspice.read_value(log, "vls_gfb") == pytest.approx(1.2)
+    assert ngspice.read_value(log, "vtg_gm1") == pytest.approx(1.2)
+
+
+def test_copy_check_passes_with_vct_at_vss(tmp_path):
+    log = run_checks(tmp_path, vct=0.0, secondary=False)
+    assert ngspice.read_value(log, "idd_ma") == pytest.approx(1.8)
+    assert "vct_gm1" not in log
+
+
+def test_control_gate_check_voids_vct_at_vss(tmp_path):
+    with pytest.raises(SimulationError, match="control gates are not at the supply"):
+        run_checks(tmp_path, vct=0.0, secondary=True)
+
+
+@pytest.mark.parametrize("vls, message", [(0.0, "sinks are off"), (1.79, "sits at the supply")])
+def test_shift_servo_check_voids_a_servo_at_either_end(tmp_path, vls, message):
+    with pytest.raises(SimulationError, match=message):
+        run_checks(tmp_path, vct=1.8, secondary=True, vls=vls)
+
+
+def test_copy_check_still_voids_a_tail_gate_at_zero(tmp_path):
+    with pytest.raises(SimulationError, match="tail gate sits at zero"):
+        run_checks(tmp_path, vct=0.0, secondary=False, vtg=0.0)
+
+
+def test_copy_deck_leaves_out_only_the_control_gates():
+    checks = ROOT / "benches" / "common"
+    on, off = technique.bias_checks(), technique.bias_checks(secondary=False)
+    assert on == [f".include {checks / 'bias_check.sp'}", f".include {checks / 'bias_check_secondary.sp'}"]
+    assert off == on[:1]
+    assert "vct" not in (checks / "bias_check.sp").read_text()
+
+
+def test_every_bench_runs_both_checks():
+    benches = list((ROOT / "benches").rglob("*.sp"))
+    including = 0
+    for bench in benches:
+        lines = [line.strip() for line in bench.read_text().splitlines()]
+        for number, line in enumerate(lines):
+            if line == ".include common/bias_check.sp":
+                including += 1
+                assert lines[number + 1] == ".include common/bias_check_secondary.sp", bench
+            if line == ".include common/bias_check_secondary.sp":
+                assert lines[number - 1] == ".include common/bias_check.sp", bench
+    assert including
+
+
 def test_signoff_paths(monkeypatch, tmp_path):
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         monkeypatch.setenv(name, str(tmp_path / name.lower()))

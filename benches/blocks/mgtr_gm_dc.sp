@@ -1,4 +1,4 @@
-mgtr_gm dc transfer: differential sweep at the input common mode of vcm and vcm +-30 mv, with the common-mode output current at vcm
+mgtr_gm dc transfer: differential sweep at the input common mode of vcm and vcm +-30 mv, with the common-mode output current at vcm, then each pair alone
 .include ../../design/bias_mirror.spice
 .include ../../design/cmfb_dda.spice
 .include ../../design/mgtr_gm.spice
@@ -21,18 +21,28 @@ von outn vref 0
 
 xdut inp inn outp outn vctl vctl vbn vbp vcm vdd 0 mgtr_gm
 
+* holds on the servo nets, open until altered to a short: vct at vss leaves the main
+* pair alone, vtg at vss the secondary pair
+rholdct xdut.vct 0 1e12
+rholdtg xdut.vtg 0 1e12
+
 .control
 op
 let idd_ma = -i(vsup)*1e3
 let vcm_v = v(vcm)
 let vct_v = v(xdut.vct)
+let vtg_v = v(xdut.vtg)
 let tail_v = v(xdut.tail)
 let vctl_v = v(vctl)
-print idd_ma vcm_v vct_v tail_v vctl_v
+print idd_ma vcm_v vct_v vtg_v tail_v vctl_v
 if vct_v < 0.3
   echo "Error: the self-biased branch sits at zero current"
 end
+if vtg_v < 0.3
+  echo "Error: the main-pair tail gate sits at zero"
+end
 
+* whole cell
 set wr_singlescale
 set wr_vecnames
 dc vd -1.2 1.2 0.002
@@ -52,5 +62,52 @@ alter voff dc = 0.03
 dc vd -0.6 0.6 0.002
 let iout = i(vop) - i(von)
 wrdata mgtr_gm_dc_cmhi.dat iout
+destroy all
+
+* each pair alone at the same three common modes
+* a hold that misses its net leaves the other pair's current in place, so every hold
+* must take at least a tenth of the current that the pairs draw from the outputs
+set labels = ( cm0 cmlo cmhi )
+set offsets = ( 0 -0.03 0.03 )
+foreach index 1 2 3
+  set label = $labels[$index]
+  alter voff dc = $offsets[$index]
+  op
+  let sink = -(i(vop) + i(von))/2
+  set sink_free = $&sink
+  set vct_free = $&v(xdut.vct)
+  set vtg_free = $&v(xdut.vtg)
+  destroy all
+
+  alter rholdct = 1e-3
+  op
+  let sink = -(i(vop) + i(von))/2
+  if v(xdut.vct) > 0.01 or abs(v(xdut.vtg) - ($vtg_free)) > 0.01
+    echo "Error: holding vct at vss moved the wrong net at $label"
+  end
+  if ($sink_free) - sink < 0.1*($sink_free)
+    echo "Error: holding vct at vss left the secondary pair on at $label"
+  end
+  dc vd -0.6 0.6 0.002
+  let iout = i(vop) - i(von)
+  wrdata mgtr_gm_dc_{$label}_mt.dat iout
+  destroy all
+  alter rholdct = 1e12
+
+  alter rholdtg = 1e-3
+  op
+  let sink = -(i(vop) + i(von))/2
+  if v(xdut.vtg) > 0.01 or abs(v(xdut.vct) - ($vct_free)) > 0.01
+    echo "Error: holding vtg at vss moved the wrong net at $label"
+  end
+  if ($sink_free) - sink < 0.1*($sink_free)
+    echo "Error: holding vtg at vss left the main pair on at $label"
+  end
+  dc vd -0.6 0.6 0.002
+  let iout = i(vop) - i(von)
+  wrdata mgtr_gm_dc_{$label}_st.dat iout
+  destroy all
+  alter rholdtg = 1e12
+end
 .endc
 .end

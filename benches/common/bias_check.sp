@@ -1,25 +1,15 @@
-* supply current, servo outputs, node common modes and main pairs at the operating
-* point; a servo at a rail, a node more than 50 mv from vcm or a main pair off its
-* replica's current voids the run
+* supply current, main-pair servo outputs, node common modes and main pairs at the
+* operating point; a servo at a rail, a node more than 50 mv from vcm or a main pair off
+* its replica's current voids the run
 .control
 op
 let idd_ma = -i(vsup)*1e3
-let vct_gm1 = v(xdut.xgm1.vct)
-let vct_gfb = v(xdut.xgfb.vct)
-let vct_gm2 = v(xdut.xgm2.vct)
-let vct_gd = v(xdut.xgd.vct)
 let vtg_gm1 = v(xdut.xgm1.vtg)
 let vtg_gfb = v(xdut.xgfb.vtg)
 let vtg_gm2 = v(xdut.xgm2.vtg)
 let vtg_gd = v(xdut.xgd.vtg)
 let rail = v(vdd) - 0.02
-print idd_ma vct_gm1 vct_gfb vct_gm2 vct_gd vtg_gm1 vtg_gfb vtg_gm2 vtg_gd
-if vct_gm1 < 0.3 or vct_gfb < 0.3 or vct_gm2 < 0.3 or vct_gd < 0.3
-  echo "Error: a secondary pair's control gate sits at zero"
-end
-if vct_gm1 > rail or vct_gfb > rail or vct_gm2 > rail or vct_gd > rail
-  echo "Error: a secondary-pair servo sits at the supply and has lost control"
-end
+print idd_ma vtg_gm1 vtg_gfb vtg_gm2 vtg_gd
 if vtg_gm1 < 0.3 or vtg_gfb < 0.3 or vtg_gm2 < 0.3 or vtg_gd < 0.3
   echo "Error: a main-pair tail gate sits at zero"
 end

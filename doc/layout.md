@@ -1,35 +1,45 @@
 # Transconductor layout
 
-One mgtr_gm is drawn flat with its cmfb_dda and its self-bias branch, from SKY130 layers, by
-`layout/mgtr_gm.py` (klayout.db). `make gds` writes `build/gds/mgtr_gm.gds`, which is never
-committed, and `make plot` renders the picture below from it. The cell is 62.8 um wide and
-138.5 um tall (8699 um²).
+One mgtr_gm is drawn flat with its cmfb_dda and the servos of both pairs, from SKY130 layers,
+by `layout/mgtr_gm.py` (klayout.db). `make gds` writes `build/gds/mgtr_gm.gds`, which is never
+committed, and `make plot` renders the picture below from it. The cell is 60.9 um wide and
+160.2 um tall (9760 um²).
 
 ![mgtr_gm layout](mgtr_gm_layout.png)
 
 ## Floorplan
 
-The devices stand in fifteen rows, each of one kind, centred on one vertical axis, with the MIM
-capacitor in a row of its own above them. Rows are listed from the bottom up.
+The devices stand in sixteen rows, each of one kind, centred on one vertical axis, with the MIM
+capacitors in a row of their own above them. Rows are listed from the bottom up.
 
 | row | kind | devices | arrangement |
 |---|---|---|---|
 | 1, 2 | nfet | DDA mirror nfets xnr, xnro, xnrx, xns, xnsx and xnsw (lvt, 1 x 1 um units) | xnrx xnr xnro xns xnsx, mirrored about the middle, with xnsw in the middle of row 2 |
-| 3 | nfet | start-up xsu and xsus, xnsb, self-bias replicas xcr and xsr, servo replica xmr, DDA sense pair xm1 and xm2 (lvt) with its tail xmt1 | xm1 and xm2 share their source between two dummies, xmt1 beside them |
-| 4 | res | DDA sense resistors xrsp and xrsn, input common-mode resistors xri1 and xri2, main-pair degeneration xrdp and xrdn, xrr, xr3 | xrdp and xrdn side by side between two dummies, then xri1 and xri2, then xrsp and xrsn on either side |
-| 5 | nfet | main pair xmt1 and xmt2 (lvt), a quarter of the tail xmtail on each side | ABBA between dummies |
-| 6 | nfet | secondary pair xst1 and xst2 (lvt) with the control transistors xct1 and xct2, a quarter of the tail and one xtr finger on each side | the halves (xst1 with xct1, xst2 with xct2) as A B B A |
-| 7 to 10 | pfet | loads xml1 and xml2 | ABBA and BAAB in turn, dummies at the row ends |
-| 11 | pfet | xsup, xpmr, xpsb1, xpsb2, DDA second-stage pfet xm3 | |
-| 12 to 14 | pfet | DDA mirror pfets xp1, xp2, xp2n, xp1n, xp1o and xp2w (1 x 1 um units) | xp1 and xp2 side by side in every row with the same finger count, each row mirrored about its middle |
-| 15 | res | load degeneration xrlp and xrln | ABBAAB |
-| 16 | MIM | DDA integrating capacitor xcw | |
+| 3 | nfet | DDA sense pair xm1 and xm2 (lvt) with its tail xmt1, xnref, sinks xskp and xskn, servo replicas xcr and xsr, secondary pair xst1 and xst2 with the control transistors xct1 and xct2 | xm1 and xm2 share their source between two dummies, xskp and xskn share vss, and xst1 xct1 xct2 xst2 stand on one diffusion between two dummies with xcr xsr beside them |
+| 4 | res | DDA sense resistors xrsp and xrsn, input common-mode resistors xri1 and xri2, main-pair degeneration xrdp and xrdn, xrr, DDA xr3 | xrdp and xrdn as ABBA between two dummies, then xri1 and xri2, then the DDA's xrsp and xrsn on either side, xrr and xr3 at the right end |
+| 5 | nfet | main pair xmt1 and xmt2 (lvt), a quarter of the tail xmtail on each side, main-pair replica xtr and xmr at the right end | ABBA between dummies, 6 fingers to a unit |
+| 6 | nfet | main pair, a quarter of the tail on each side | BAAB between dummies, 5 fingers to a unit |
+| 7 | res | level-shift resistors xrsp and xrsn, gate common-mode resistors xrgp and xrgn | xrsp and xrsn side by side, then xrgp and xrgn side by side with their gcm ends together |
+| 8 to 11 | pfet | loads xml1 and xml2 | ABBA and BAAB in turn, 8 fingers to a unit, dummies at the row ends |
+| 12 | pfet | xpct, servo mirror xpd and xpm, xpmr, DDA second-stage pfet xm3 | xpd and xpm share vdd |
+| 13 to 15 | pfet | DDA mirror pfets xp1, xp2, xp2n, xp1n, xp1o and xp2w (1 x 1 um units) | xp1 and xp2 side by side in every row with the same finger count, each row mirrored about its middle |
+| 16 | res | load degeneration xrlp and xrln | ABBA |
+| 17 | MIM | bypass capacitors xcsp and xcsn, vls capacitor xcls, DDA integrating capacitor xcw | |
 
 Every finger has the width and length that the schematic gives, and the finger count is the
-schematic's m. The DDA sense transistors have one finger each, so they are interdigitated as a
-single A B pair on a shared source. A transistor dummy has the net beside it on its source,
-drain and gate (the gate is tied to the outer diffusion in li), so it is off and LVS drops it
-as a shorted device. The two resistor dummies have both ends on tail.
+schematic's m. Each half of the main pair has 12 fingers in row 5 and 10 in row 6, so both
+halves have their centroid in the middle of the two rows.
+
+The secondary pair, its control transistors and their replicas have one finger each. xst1,
+xct1, xct2 and xst2 share one diffusion (outn, sst1, vss, sst2, outp), so xst1 and xst2 stand
+symmetrically about its middle, as do xct1 and xct2. This is the common centroid that single
+fingers allow. The replica stack xcr and xsr has its own diffusion next to the dummy of xst1,
+with xsr nearest the pair, because the servo sets the pair's current through this match.
+
+The DDA sense transistors have one finger each, so they are interdigitated as a single A B
+pair on a shared source. A transistor dummy has the net beside it on its source, drain and
+gate (the gate is tied to the outer diffusion in li), so it is off and LVS drops it as a
+shorted device. The two resistor dummies have both ends on tail.
 
 ## Wiring
 
@@ -40,33 +50,36 @@ continue below the row when the diffusion is not tall enough for all of them. Ga
 above the gate contacts. The resistor rows carry their tracks over the 2.16 um contact heads
 in the same way.
 
-A net with tracks in more than one row, and every port, has a metal 3 trunk that runs
-vertically over the rows, near the middle of the net's tracks, and joins them. vdd and vss
-have 1 um tracks, and tail, sp, sn, lp, ln, outp and outn 0.6 um tracks. Each transistor row
-has a body tap strip under its diffusion, strapped at both ends, and the pfet rows share one
-n-well.
+A net with tracks in more than one row, and every port and probe, has a metal 3 trunk that
+runs vertically over the rows, near the middle of the net's tracks, and joins them. vdd and
+vss have 1 um tracks, and tail, sp, sn, lp, ln, outp and outn 0.6 um tracks. Each transistor
+row has a body tap strip under its diffusion, strapped at both ends, and the pfet rows share
+one n-well.
 
 The capacitor row holds the units of every cap_mim_m3_1 side by side, 2 um apart. Each has a
 metal 3 bottom plate 0.2 um around its capm and a via3 array on a 1 um pitch to a metal 4 top
-plate. A channel under the row holds one metal 2 track for each of their nets (vdd and w),
-which the trunks reach. The bottom plate comes down to its track as a metal 3 tab, and the top
-plate as a metal 4 strip onto a metal 3 landing. Every other piece of metal 3 is kept 1.4 um from
-capm, because Magic asks 1.34 um between capm and unrelated metal 3, and nothing is drawn
-under the capacitors.
+plate. A channel under the row holds one metal 2 track for each of their nets (inp, inn, g1,
+g2, vls, vss, vdd and w), which the trunks reach. The bottom plate comes down to its track as a
+metal 3 tab, and the top plate as a metal 4 strip onto a metal 3 landing. Every other piece
+of metal 3 is kept 1.4 um from capm, because Magic asks 1.34 um between capm and unrelated
+metal 3, and nothing is drawn under the capacitors.
 
 The labels are text on metal 3 (70/5), on the trunks.
 
 | label | net |
 |---|---|
 | inp, inn, outp, outn, vctl, vfb, vbn, vbp, vcm, vdd, vss | the ports of mgtr_gm |
-| vct | control gate of the secondary pair |
+| vct | gate of the control transistors xct1 and xct2 |
 | vtg | tail gate, set by the main-pair servo |
 | tail | common end of the main pair's degeneration resistors |
 | sp, sn | sources of the main pair |
 | smr | source of the servo replica xmr |
+| g1, g2 | gates of the secondary pair |
+| gcm | common mode of g1 and g2, on the gate of the replica xsr |
+| vls | gate of the sinks xskp and xskn, set by the secondary-pair servo |
 
-The filter's operating-point check reads vct, sp, sn, smr and vtg of the extracted core, so
-these labels must stay.
+The filter's operating-point checks read vct, sp, sn, smr and vtg of the extracted core, the
+start-up benches read vls, and the cell's dc bench reads tail, so these labels must stay.
 
 ## Redrawing after a change
 
@@ -91,17 +104,18 @@ of the two files, and at a device without w or l.
 its units in order, as evenly as they go, the first units taking one more where the count does
 not divide. A row whose names read the same both ways is drawn as two mirrored halves, and an
 odd unit is turned so that it shares a diffusion with its neighbour. A resistor has its first
-node at the lower end, unless its units are written `-name` (xrdp, xrdn, xrlp and xrln), which
-puts the second node there. `ROWS` changes only when a device is added, removed or moved, or
-when the loads need another number of rows (a load row holds about 44 fingers at the present
-width). The capacitors need no entry in `ROWS`.
+node at the lower end, unless its units are written `-name` (xrdp, xrdn, xrlp, xrln and
+xrgn), which puts the second node there. `ROWS` changes only when a device is added, removed or
+moved, or when the loads need another number of rows (a load row holds about 44 fingers at the
+present width, and four rows give every unit of the loads 8). The capacitors need no entry in
+`ROWS`.
 
-A resistor longer than 5 um is folded into equal strips in series, joined in li at
-alternate ends (xri1 and xri2 are four strips of 5 um, xr3 seven of 4.855 um, xrsp and xrsn
-ten of 5 um). Magic needs a res_high_po body of at least 0.35 um between the contact regions,
-which is 0.51 um of drawn length, so a shorter resistor is drawn at 0.51 um and the script
-prints its name. LVS compares
-resistor lengths within 1 %, so the schematic must give such a resistor l = 0.51 um.
+A resistor longer than 5 um is folded into equal strips in series, joined in li at alternate
+ends (xri1 and xri2 are four strips of 5 um, xr3 seven of 4.855 um, the DDA's xrsp and xrsn ten
+of 5 um, xrgp and xrgn thirty of 5 um). Magic needs a res_high_po body of at least 0.35 um
+between the contact regions, which is 0.51 um of drawn length, so a shorter resistor is drawn
+at 0.51 um and the script prints its name. LVS compares resistor lengths within 1 %, so the
+schematic must give such a resistor l = 0.51 um.
 
 The script stops when a device of the schematic is missing from `ROWS`, when `ROWS` names a
 device that the schematic does not hold or puts it in a row of another kind, when a body is
@@ -116,7 +130,7 @@ and the kit's KLayout deck, netgen matches the extracted netlist to `design/mgtr
 `design/cmfb_dda.spice`, and Magic extracts wiring capacitance only. cmfb_dda is listed with an
 empty layout, because the LVS of mgtr_gm takes its subcircuit from that schematic.
 
-DRC was clean, LVS matched 47 devices and 11 ports, and 1520 fF of wiring were extracted.
+DRC was clean, LVS matched 54 devices and 11 ports, and 1652 fF of wiring were extracted.
 
 The start-up bench (`benches/cell_startup.sp`) ramps the supply from zero to its corner value in
 10 us with one drawn cell, connected as the damping cell and loaded with 1 pF per side, and a
