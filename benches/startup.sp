@@ -12,6 +12,8 @@ vinn sn cmsrc dc 0
 .control
 * reference: the operating point that every other bench starts from
 op
+let idd_op = -i(vsup)
+set idd_op = "$&idd_op"
 let vcm_op = v(vcm)
 let cma_op = (v(xdut.ap) + v(xdut.an))/2
 let cmb_op = (v(outp) + v(outn))/2
@@ -61,7 +63,8 @@ foreach code 0 63
   meas tran ct4_end find ct4 at=$tfinal
 
   * the final state must be the operating point, not a stable wrong one:
-  * both nodes near vcm, and vcm and every servo as the operating point has them
+  * both nodes near vcm, and vcm, every servo and the supply current as the
+  * operating point has them
   let off_state = 0
   if abs(cma_end - vcm_end) > 0.05 or abs(cmb_end - vcm_end) > 0.05
     let off_state = 1
@@ -72,8 +75,12 @@ foreach code 0 63
   if abs(ct3_end - $ct3_op) > 0.01 or abs(ct4_end - $ct4_op) > 0.01 or ct1_end < 0.3
     let off_state = 1
   end
+  meas tran iavg avg i(vsup) from=$tfinal to=$tstop
+  if abs(-iavg - $idd_op) > 0.02*$idd_op
+    let off_state = 1
+  end
   if off_state > 0
-    echo "Error: code $code ends away from the operating point: node a $&cma_end, output $&cmb_end, vcm $&vcm_end, vls $&ct1_end $&ct2_end $&ct3_end $&ct4_end"
+    echo "Error: code $code ends away from the operating point: node a $&cma_end, output $&cmb_end, vcm $&vcm_end, vls $&ct1_end $&ct2_end $&ct3_end $&ct4_end, supply $&iavg A against $idd_op"
   end
 
   * settling: the last time each signal is more than 10 mv from its final value
@@ -99,7 +106,6 @@ foreach code 0 63
     set worst = "$&settle_code"
   end
 
-  meas tran iavg avg i(vsup) from=$tfinal to=$tstop
   let p_code = -iavg*$supply*1e3
   echo "power at code $code: $&p_code mw"
   set p_mw = "$&p_code"

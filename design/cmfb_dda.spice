@@ -29,7 +29,7 @@ xnro vfb nr vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 
 * must follow the supply on the power-up ramp.
 xp2w w d2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
 xnsw w ns vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
-xcw w vdd sky130_fd_pr__cap_mim_m3_1 w=13.8 l=13.8 m=1
+xcw w vdd sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8 m=1
 xr3 vdd s3 vss sky130_fd_pr__res_high_po w=0.35 l=34 m=1
 xm3 vfb w s3 vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=16 m=16
 xnrx vfb nr vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=8 m=8

@@ -48,8 +48,8 @@ xcls vls vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 m=1
 * loads, all on vctl so that the common-mode loop has the range to pull a node out of
 * a low state; 0.5 um long so that vctl carries a quarter of the gate capacitance
 * and the loop holds the output's common mode at the 5 mhz beat
-xml1 outp vctl lp vdd sky130_fd_pr__pfet_01v8 w=4.94 l=0.5 ad=0.72 as=0.72 pd=10.46 ps=10.46 mult=32 m=32
-xml2 outn vctl ln vdd sky130_fd_pr__pfet_01v8 w=4.94 l=0.5 ad=0.72 as=0.72 pd=10.46 ps=10.46 mult=32 m=32
+xml1 outp vctl lp vdd sky130_fd_pr__pfet_01v8 w=4.94 l=0.5 ad=0.72 as=0.72 pd=10.46 ps=10.46 mult=48 m=48
+xml2 outn vctl ln vdd sky130_fd_pr__pfet_01v8 w=4.94 l=0.5 ad=0.72 as=0.72 pd=10.46 ps=10.46 mult=48 m=48
 xrlp vdd lp vss sky130_fd_pr__res_high_po w=5.73 l=0.51 mult=2 m=2
 xrln vdd ln vss sky130_fd_pr__res_high_po w=5.73 l=0.51 mult=2 m=2
 
@@ -68,9 +68,9 @@ xrr smr tr vss sky130_fd_pr__res_high_po w=0.35 l=2.07 m=1
 xtr tr vtg vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=0.73 as=0.73 pd=10.58 ps=10.58 mult=1 m=1
 xpmr vtg vbp vdd vdd sky130_fd_pr__pfet_01v8 w=6.2 l=0.5 ad=1.8 as=1.8 pd=13.98 ps=13.98 mult=1 m=1
 
-* the servo reaches the main tail only below about a megahertz through this long
-* pfet and the tail's own gate capacitance: a servo that follows the input's common
-* mode at the two-tone beat adds to the filter's lower product
-xptg tgm vss vtg vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 mult=1 m=1
+* the servo reaches the main tail through 200 kohm and the tail's own gate
+* capacitance, about 0.5 mhz: a servo that follows the input's common mode at the
+* two-tone beat takes the common-mode damping of the cells off the output node
+xrtg vtg tgm vss sky130_fd_pr__res_high_po w=0.35 l=216 m=1
 
 .ends mgtr_gm

@@ -38,14 +38,14 @@ ROWS = [
     ("pfet", LOADS_SWAPPED),
     ("pfet", LOADS),
     ("pfet", LOADS_SWAPPED),
-    ("pfet", ["xpct", "xpd", "xpm", "xpmr", "xptg", "xcmfb.xm3"]),
+    ("pfet", ["xpct", "xpd", "xpm", "xpmr", "xcmfb.xm3"]),
     ("pfet", ["xcmfb.xp2n", "xcmfb.xp1", "xcmfb.xp2", "xcmfb.xp1o", "xcmfb.xp2w", "xcmfb.xp1o",
               "xcmfb.xp2", "xcmfb.xp1", "xcmfb.xp2n"]),
     ("pfet", ["xcmfb.xp2n", "xcmfb.xp2", "xcmfb.xp1", "xcmfb.xp1n", "xcmfb.xp1n", "xcmfb.xp1",
               "xcmfb.xp2", "xcmfb.xp2n"]),
     ("pfet", ["xcmfb.xp2n", "xcmfb.xp1", "xcmfb.xp2", "xcmfb.xp1o", "xcmfb.xp1n", "xcmfb.xp1n",
               "xcmfb.xp1o", "xcmfb.xp2", "xcmfb.xp1", "xcmfb.xp2n"]),
-    ("res", ["-xrlp", "-xrln", "-xrln", "-xrlp"]),
+    ("res", ["-xrlp", "-xrln", "-xrln", "-xrlp", "xrtg"]),
 ]
 
 PORTS = ["inp", "inn", "outp", "outn", "vctl", "vfb", "vbn", "vbp", "vcm", "vdd", "vss"]
