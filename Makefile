@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOCKED_CORNERS := tt ss_cold ff_hot ss_hot ss_cold_rlow
 
 .PHONY: all setup bench filter blocks cell-sweep bank-im3 crossings signoff pytest test clean
-.PHONY: gds extracted plot response datasheet im3-levels iip3 cutoff-curve noise-curve model-curves
+.PHONY: gds extracted plot response datasheet im3-levels iip3 cutoff-curve noise-curve model-curves attempt
 
 all: test
 
@@ -121,6 +121,20 @@ signoff: gds extracted
 	done
 	@echo "== still pending (signoff/pending)"
 	@cat signoff/pending
+
+# one design attempt of the design notes: the tracked files copied to build/attempt,
+# the attempt's patch applied there, the core redrawn and one bench run at CORNERS
+ATTEMPT ?=
+CORNERS ?= tt
+
+attempt:
+	@test -f "$(ATTEMPT)" || { echo "give ATTEMPT=a patch, for example doc/attempts/tail_on_servo.patch"; exit 1; }
+	rm -rf build/attempt
+	mkdir -p build/attempt
+	git ls-files -z | xargs -0 tar -cf - | tar -xf - -C build/attempt
+	cd build/attempt && git apply --unsafe-paths $(abspath $(ATTEMPT))
+	$(MAKE) -C build/attempt gds extracted
+	cd build/attempt && $(SIGNOFF) sim signoff/tracker.toml $(BENCH) --corner $(CORNERS) --samples 0
 
 pytest:
 	$(PYTHON) -m pytest -q tests

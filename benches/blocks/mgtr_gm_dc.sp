@@ -7,9 +7,11 @@ vsup vdd 0 {vdd}
 ibias vdd ibias 50u
 xbias ibias vbn vbp vcas vcm vdd 0 bias_mirror
 
-* drive: differential sweep on a common mode offset from vcm
+* drive: differential sweep on a common mode offset from a copy of vcm; the gate-shift
+* sinks draw their current from the inputs, which must not load vcm itself
 vd vd 0 0
-voff cmi vcm 0
+ecmi cmc 0 vcm 0 1
+voff cmi cmc 0
 einp inp cmi vd 0 0.5
 einn inn cmi vd 0 -0.5
 
@@ -22,7 +24,7 @@ von outn vref 0
 xdut inp inn outp outn vctl vctl vbn vbp vcm vdd 0 mgtr_gm
 
 * holds on the servo nets, open until altered to a short: vct at vss leaves the main
-* pair alone, vtg at vss the secondary pair
+* pair alone, vtg at vss (and so the main tail's gate) the secondary pair
 rholdct xdut.vct 0 1e12
 rholdtg xdut.vtg 0 1e12
 
@@ -31,12 +33,13 @@ op
 let idd_ma = -i(vsup)*1e3
 let vcm_v = v(vcm)
 let vct_v = v(xdut.vct)
+let vls_v = v(xdut.vls)
 let vtg_v = v(xdut.vtg)
 let tail_v = v(xdut.tail)
 let vctl_v = v(vctl)
-print idd_ma vcm_v vct_v vtg_v tail_v vctl_v
-if vct_v < 0.3
-  echo "Error: the self-biased branch sits at zero current"
+print idd_ma vcm_v vct_v vls_v vtg_v tail_v vctl_v
+if vls_v < 0.3
+  echo "Error: the secondary pair's gate-shift servo sits at zero"
 end
 if vtg_v < 0.3
   echo "Error: the main-pair tail gate sits at zero"
@@ -65,8 +68,9 @@ wrdata mgtr_gm_dc_cmhi.dat iout
 destroy all
 
 * each pair alone at the same three common modes
-* a hold that misses its net leaves the other pair's current in place, so every hold
-* must take at least a tenth of the current that the pairs draw from the outputs
+* a hold that misses its net leaves the other pair on: the vtg hold must take at least
+* a tenth of the current that the pairs draw from the outputs, and the vct hold, whose
+* pair idles at a few microamps, must turn off the replica that sets vls
 set labels = ( cm0 cmlo cmhi )
 set offsets = ( 0 -0.03 0.03 )
 foreach index 1 2 3
@@ -85,7 +89,7 @@ foreach index 1 2 3
   if v(xdut.vct) > 0.01 or abs(v(xdut.vtg) - ($vtg_free)) > 0.01
     echo "Error: holding vct at vss moved the wrong net at $label"
   end
-  if ($sink_free) - sink < 0.1*($sink_free)
+  if v(xdut.vls) > 0.1
     echo "Error: holding vct at vss left the secondary pair on at $label"
   end
   dc vd -0.6 0.6 0.002
