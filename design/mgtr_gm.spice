@@ -18,8 +18,8 @@ xmtail tail tgm vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=0.73 as=0.73 pd=10.
 xst1 outn g1 sst1 vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 mult=1 m=1
 xst2 outp g2 sst2 vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 mult=1 m=1
 
-* control transistors in triode, about 150 ohm; more degeneration turns the
-* secondary pair's g3 negative
+* control transistors in triode, about 150 ohm; more degeneration takes the
+* secondary pair's g3 down (l = 0.5 um takes 40 % off it at tt)
 xct1 sst1 vct vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1 m=1
 xct2 sst2 vct vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1 m=1
 xpct vct vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 mult=1 m=1
