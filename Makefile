@@ -132,7 +132,7 @@ attempt:
 	rm -rf build/attempt
 	mkdir -p build/attempt
 	git ls-files -z | xargs -0 tar -cf - | tar -xf - -C build/attempt
-	cd build/attempt && git apply --unsafe-paths $(abspath $(ATTEMPT))
+	patch -p1 --forward --batch -d build/attempt < $(ATTEMPT)
 	$(MAKE) -C build/attempt gds extracted
 	cd build/attempt && $(SIGNOFF) sim signoff/tracker.toml $(BENCH) --corner $(CORNERS) --samples 0
 

@@ -1,8 +1,8 @@
 Design review
 =============
 
-Findings of the plan's review and of a second review of the plan, with the state of the
-design that answers each. Severity is the reviewers'. A run named here is a row of
+Findings of the reviews of the plan, of the first cut and of the closed corners, with the
+state of the design that answers each. Severity is the reviewers'. A run named here is a row of
 ``signoff run signoff/tracker.toml`` unless stated otherwise.
 
 .. list-table::
@@ -33,18 +33,22 @@ design that answers each. Severity is the reviewers'. A run named here is a row 
      - Per-cell budget tightened by R14; the present cell has 0.12 V^-2 at tt.
      - twotone bench (rows im3, stretch row im3_typical, met at tt on the schematic).
    * - R4
-     - A self-biased branch stuck at zero current passes every bench, and ngspice's
-       transient fallback for the operating point hides it.
+     - A self-biased branch stuck at zero current passed every bench, and ngspice's
+       transient fallback for the operating point hid it.
      - serious
-     - Start-up path in each cell's self-bias; every bench from an operating point prints
-       the supply current, the four vct and the four tail gates and voids the run below
-       0.3 V; the fallback is turned off in the configuration's spice init.
+     - The cell's two servos are fed from the bias mirror and have no zero-current state.
+       Every bench from an operating point prints the supply current, the four tail-servo
+       gates (vtg), the four gate-shift servos (vls) and the control gates (vct), and voids
+       the run when a servo sits at zero or at the supply; the fallback is turned off in the
+       configuration's spice init. The startup bench also requires the supply current at
+       the end of the ramp to be within 2 % of the operating point's, which a tail left
+       off fails.
      - startup bench (row startup) and the drawn cell's startup row; the planted fault
-       startup_path_removed (signoff/mgtr_gm.toml) fails that row at tt and ss_cold.
+       servo_mirror_swapped (signoff/mgtr_gm.toml) fails that row.
    * - R5
      - Noise closed only at typical; at ff_hot it reaches 8.2 nV/rtHz.
      - serious
-     - Budget taken at ff_hot; loads degenerated (R10).
+     - Budget taken at ss_hot, the worst locked corner for noise (R10, R25).
      - noise bench (row noise, met at every corner).
    * - R6
      - The start-up reference time was undefined at ss_cold.
@@ -55,7 +59,7 @@ design that answers each. Severity is the reviewers'. A run named here is a row 
      - The RC pole and the biquad do not track over corners, so ripple grows at the corners.
      - minor
      - None in the architecture; the mirror fed by a bench current is the specification's.
-     - ac bench (stretch row ripple: 0.37 to 1.41 dB over the corners, missed at tt and ss_cold).
+     - ac bench (stretch row ripple: 1.24 to 1.58 dB over the locked corners, missed).
    * - S1
      - With the DDA output and the load gates on one net inside the cell, the common-mode
        loop cannot be broken at top level.
@@ -69,7 +73,8 @@ design that answers each. Severity is the reviewers'. A run named here is a row 
        loop from node A to B and back is regenerative for common mode.
      - serious
      - The startup bench prints no settling figure unless both nodes end within 50 mV of
-       vcm, and vcm and every vct within 10 mV of the operating point. The regeneration is
+       vcm, vcm and every gate-shift servo (vls) within 10 mV of the operating point, and
+       the supply current within 2 %. The regeneration is
        held by the common-mode loops of R8.
      - startup bench (row startup, met at every corner).
    * - S3
@@ -82,44 +87,41 @@ design that answers each. Severity is the reviewers'. A run named here is a row 
        model_im3.
    * - R8
      - At ss_cold node A sat 0.35 V under vcm and Gm2's tail at 26 mV, and every ss_cold row
-       was taken there. The pseudo-differential ST passes common mode, so node A, Gm2, node B
+       was taken there. A pseudo-differential pair passes common mode, so node A, Gm2, node B
        and Gfb form a positive common-mode loop.
      - serious
      - Every bench from an operating point voids its run when a node is more than 50 mV from
-       vcm or a main pair is off its replica's current (the tail is in triode by design).
-       Each node's loop: a DDA with an integrating second stage, capacitors from the node to
-       its load gates, and a cross-node canceller against the cell that couples the nodes.
-       The regenerative loop, +23.8 dB with the load gates held, is -63 dB at DC with the
-       loops closed, against -4.9 dB (positive) in the first cut, both at ss_cold.
-     - benches/common/bias_check.sp in every bench; node common modes within 8.5 mV of vcm
-       at every corner in the signoff run; the crossing runs. Loop gains in the design notes.
-       Under mismatch one of eight samples exceeds 50 mV (row im3_mismatch, open).
+       vcm or a main pair is off its replica's current. Each node's loop is a DDA with an
+       integrating second stage and capacitors from the node to its load gates. The
+       cross-node canceller of the previous cell is removed: with the near-threshold
+       secondary pair the loops hold both nodes without it.
+     - benches/common/bias_check.sp in every bench; row im3_mismatch (all 8 samples met,
+       -41.4 dBc worst, no sample voided) in ``make signoff``.
    * - R9
      - The cell ran out of current at node A's peak and its ST did not linearise; static IM3
        -31.8 and -27.1 dBc at 0.22 and 0.27 V per tone.
      - serious
-     - Main pair on 324 ohm degeneration into a shared triode tail, its gate servoed by a
-       replica on the cell's input common mode. Static IM3 -43.6 / -39.6 dBc at ss_cold
-       (budget missed by 0.4 dB there), -44.8 / -40.7 dBc at tt and ff_hot. The ST as biased
-       compresses like the MT, so the technique row is missed (2.1 dB).
-     - ``make cell-sweep``; twotone bench (row im3 met, -38.5 dBc worst on the extracted
-       core; row im3_mismatch open, one sample voided); technique bench (row technique, open).
+     - Main pair on 95 ohm degeneration into a shared triode tail, servoed by a replica on
+       the cell's input common mode; a near-threshold secondary pair on a shifted gate
+       takes the peaks (R20).
+     - ``make cell-sweep``; twotone bench (row im3, -38.5 dBc worst) and technique bench
+       (row technique, 4.2 dB) in ``make signoff``.
    * - R10
      - The pfet loads gave 44 % of the output noise at ff_hot; the noise row read 8.46.
      - serious
-     - 34 ohm of res_high_po degeneration per load, the most the ss_cold headroom and the
-       sinks on the load gates allow.
-     - noise bench (row noise, 7.94 nV/rtHz at ff_hot on the extracted core).
+     - The loads carry only the main pair's current (the secondary pair idles at a few
+       microamps) and are degenerated by 51 ohm; the main pair's lighter degeneration
+       raises the cell's Gm per milliampere.
+     - noise bench (row noise, 7.31 nV/rtHz worst, at ss_hot).
    * - R11
      - The common-mode loop at code 0 had 18.8 deg at ff_hot, with the load-gate pole near
        its crossing and the coupling of R8 in its plant.
      - serious
      - Capacitors from each node to its load gates give the fast path; the DDA's first stage
-       carries the mid band and its integrator the DC gain. The cmfb bench breaks the route
-       at the DDA output, with the capacitors counted as part of the load, and a common-mode
-       kick test at three codes shows the closed loops settle.
-     - cmfb bench (rows cmfb_pm_code0 and cmfb_pm_code63, 75.1 and 58.7 deg worst on the
-       extracted core).
+       carries the mid band and its integrator the DC gain. Loads at l = 0.5 um put a
+       quarter of the gate capacitance on vctl. The cmfb bench breaks the route at the DDA
+       output.
+     - cmfb bench (rows cmfb_pm_code0 and cmfb_pm_code63, 77.3 and 64.8 deg worst).
    * - R12
      - Code 0 gave 136 MHz at ss_cold.
      - serious
@@ -130,41 +132,106 @@ design that answers each. Severity is the reviewers'. A run named here is a row 
    * - R13
      - The startup row had no figure at ss_cold.
      - serious
-     - R8; the DDA's integrator no longer winds up on the ramp (design notes, common-mode
-       loops).
-     - startup bench (row startup, 1.91 us at ss_cold on the extracted core).
+     - R8; the DDA's integrator capacitor at 9.8 um square recovers from the ramp in time.
+     - startup bench (row startup, 1.61 us worst, at ff_hot, where the ramp sets it).
    * - R14
      - The per-cell IM3 budget was too loose for the corners.
      - serious
-     - Cell designed to -44 / -40 dBc at 0.22 / 0.27 V per tone; met at tt and ff_hot,
-       missed by 0.4 dB at ss_cold, where the filter keeps 4.9 dB to its row.
+     - The filter's row is met with 4.5 dB to spare at every corner, but the cell's own
+       budget is missed on its DC sweep (-42.6 / -36.8 dBc at tt, -37.0 / -31.4 at
+       ss_cold_rlow): the main pair's degeneration was lowered for noise, and the cell's
+       static IM3 proved a poor guide to the filter's. Listed as cell_budget.
      - ``make cell-sweep``; twotone bench at every corner.
    * - R15
      - A near-threshold ST follows its gate's common mode exponentially.
      - serious
-     - The ST is not near threshold; its self-bias and the main-pair servo both take their
-       gates from the cell's own input common mode.
-     - ``make cell-sweep`` at vcm and vcm ± 30 mV.
+     - The secondary gates' common mode is held by the gate-shift servo, whose full-size
+       replica sits on that common mode, so the pair idles at the replica's current at
+       every corner and input common mode (within the servo's bandwidth).
+     - ``make cell-sweep`` at vcm and vcm ± 30 mV (g3_st positive at all three, every corner).
    * - R16
      - The load-noise repair did not fit the ss_cold headroom.
      - serious
-     - Degeneration limited to 34 ohm; 51 ohm drops the load gates below the sinks' range
-       at ss_cold.
+     - The load current fell instead (R10); 51 ohm of degeneration at 48 fingers of
+       4.94/0.5 um leaves the load gates 0.2 V above ground at ss_cold.
      - noise bench and cmfb bench at every corner.
    * - R17
      - The ss_cold stack had no room for the common-mode window.
      - serious
-     - MT overdrive reduced and vcm from the main-pair replica (0.974 V at ss_cold); node
-       common modes within 7.4 mV of vcm at ss_cold.
-     - bias_check in every bench; twotone row at ss_cold (-41.2 dBc).
+     - vcm from the main-pair replica; the main pair's sources sit 0.2 V up, and node common
+       modes stay within 10 mV of vcm at every locked corner.
+     - bias_check in every bench; twotone row at ss_cold (-46.5 dBc) and ss_cold_rlow.
    * - R18
      - Stale step size and power sum.
      - minor
-     - N0 of at least 8.5 with the residue included (10.1 to 10.5); the power row at tt.
-     - tracking rows; power row (21.71 mW at tt).
+     - N0 of at least 8.5 with the residue included; the power row at tt.
+     - tracking rows (2.0 % worst); power row (21.36 mW at tt).
    * - R19
      - Off bits' bottom plates swing below vss at ff_hot.
      - minor
      - None needed: the bank's own IM3 at node A's swing is -81.8 dBc at ff_hot, 48 dB under
        the row.
      - ``make bank-im3`` (benches/blocks/capbank6_im3.sp at tt and ff_hot).
+   * - R20
+     - The secondary pair was the cell's main transconductor, biased 0.4 V over threshold
+       with its control transistors fully on; its g3 had the main pair's sign and the
+       technique row read 1.70 dB.
+     - serious
+     - The secondary pair is a 6/0.15 um regular-threshold pair at about 7 uA, its gates
+       shifted about 0.3 V below the input by 5.1 kohm and servoed sinks, the shift
+       bypassed by 0.2 pF. Its control transistors are triode degeneration of about
+       150 ohm with their gates at vdd; more degeneration turns its g3 negative. The main
+       pair carries 5.7 of the cell's 5.8 mS.
+     - ``make cell-sweep`` (g3_st 0.30 to 1.25 mS/V^2, positive at every corner and common
+       mode); technique bench (4.2 dB at tt on the extracted core).
+   * - R21
+     - Two integrating DDAs on one node fight over their offsets; sample 6 was voided and
+       seed 29 of 60 latched.
+     - serious
+     - Not yet rebuilt: each cell keeps its own integrator. With the canceller gone all
+       eight samples are met.
+     - row im3_mismatch (8 samples met); the one-integrator rebuild and the 60-seed scan are
+       still to come.
+   * - R22
+     - The cross-node canceller's mirror error outranged the CMFB.
+     - serious
+     - Canceller removed (0.67 mA), which the near-threshold secondary pair allows.
+     - row im3_mismatch; cmfb and startup rows at every corner.
+   * - R23
+     - cmfb_dda is no longer a differential-difference amplifier.
+     - serious
+     - Not yet rebuilt.
+     - Open.
+   * - R24
+     - IM3 at the low-resistor crossing rode on the degeneration resistor (-33.8 dBc).
+     - serious
+     - Linearity from the secondary pair's g3; that crossing is now the locked corner
+       ss_cold_rlow.
+     - twotone bench (row im3, -38.5 dBc at ss_cold_rlow on the extracted core).
+   * - R25
+     - Noise and power without margin, and noise not run at the slow-hot crossing.
+     - moderate
+     - ss_hot is a locked corner; the loads carry less current and the cell more Gm per
+       milliampere.
+     - noise row (7.31 nV/rtHz at ss_hot); power row (21.36 mW at tt).
+   * - R26
+     - The README's main job failed on a fresh clone.
+     - serious
+     - The bench, filter, cell-sweep and bank-im3 targets build the extracted core first,
+       and the GDS depends on the schematics; .ci/run runs ``make setup filter`` as well
+       as ``make setup test``.
+     - CI on a clean clone.
+   * - R27
+     - Design-note figures that could not be rerun, and a technique copy without the
+       operating-point check.
+     - minor
+     - The notes keep only figures from committed commands; design attempts are patches
+       under doc/attempts run by ``make attempt``. The copy with the secondary pair held
+       off runs every part of the check but the secondary pair's.
+     - reading the notes against the tree; tests/test_technique.py.
+   * - R28
+     - The layout script repeated the netlist.
+     - minor
+     - layout/netlist.py reads every device from the schematics; the script holds placement
+       and matching only.
+     - LVS; the planted fault load_source_on_lp; tests/test_layout_netlist.py.
