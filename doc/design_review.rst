@@ -153,7 +153,7 @@ state of the design that answers each. Severity is the reviewers'. A run named h
      - The load-noise repair did not fit the ss_cold headroom.
      - serious
      - The load current fell instead (R10); 51 ohm of degeneration at 48 fingers of
-       4.94/0.5 um leaves the load gates 0.2 V above ground at ss_cold.
+       4.94/0.5 um keeps the load gates inside the DDA's range at ss_cold.
      - noise bench and cmfb bench at every corner.
    * - R17
      - The ss_cold stack had no room for the common-mode window.

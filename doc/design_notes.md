@@ -4,7 +4,159 @@ Each design failure met while building the filter is kept here with its cause an
 Every figure names the command that made it and whether it comes from the schematic or from the
 extracted core.
 
-<!-- present cell -->
+## The present cell
+
+The transconductor is a main pair that carries the Gm and a small secondary pair near its
+threshold whose positive g3 cancels the main pair's negative one and takes the peaks beyond
+it (design/mgtr_gm.spice).
+
+| part | devices | operating point at tt |
+|---|---|---|
+| main pair | 2 × 22 × 5.18/0.31 µm lvt, 95 Ω of res_high_po per side into a shared triode tail | 1.3 mA per side |
+| main-pair servo | 1/32 replica of one half on the cell's input common mode, fed from vbp, closed through the replica's tail (vtg) | vtg about 0.9 V |
+| main tail's gate | vtg through 200 kΩ, about 0.5 MHz with the tail's gate capacitance | |
+| secondary pair | 6/0.15 µm regular-threshold nfets, each on a 4/0.15 µm control transistor with its gate (vct) at vdd | about 7 µA per side |
+| gate shift | 5.1 kΩ from each input to its gate, bypassed by 0.2 pF, pulled down by a sink on vls; 150 kΩ legs give the gates' common mode (gcm) | gates about 0.3 V below the input |
+| shift servo | full-size replica of one secondary half on gcm, its current mirrored onto vls against a 5 µA sink | |
+| loads | 48 × 4.94/0.5 µm pfets on vctl, 51 Ω per side | |
+
+The cell's DC sweep (`make cell-sweep`, benches/blocks/mgtr_gm_dc.sp on the extracted core)
+gives, at the common mode of the three (vcm and vcm ± 30 mV) where |g3_cell|/|g3_mt| is
+largest, g1 in mS and g3 in mS/V², with the static IM3 at 0.22 and 0.27 V per tone (worst
+common mode):
+
+| corner | Gm | g3 cell / MT alone / ST alone | g3_ratio | static IM3 0.22 / 0.27 V (dBc) |
+|---|---|---|---|---|
+| tt | 5.80 | -0.48 / -1.30 / +0.82 | 0.37 | -42.6 / -36.8 |
+| ss_cold | 5.53 | +0.15 / -1.12 / +1.24 | 0.14 | -44.5 / -37.4 |
+| ff_hot | 6.07 | -1.21 / -1.52 / +0.30 | 0.80 | -39.9 / -35.2 |
+| ss_hot | 4.98 | -0.48 / -0.94 / +0.47 | 0.51 | -44.4 / -39.1 |
+| ss_cold_rlow | 6.53 | -1.03 / -2.28 / +1.25 | 0.45 | -37.0 / -31.4 |
+
+The secondary pair's g3 is positive at every corner and common mode. It is weakest hot, where
+its exponential turn-on is softest, so the cancellation misses the target of half the main
+pair's g3 at ff_hot and ss_hot. The static IM3 misses the architecture's per-cell budget of
+-44 and -40 dBc. The main pair was degenerated less than that budget asks because the noise
+row at ss_hot needed the Gm per milliampere (below). The filter's im3 row holds with 4.5 dB to
+spare at every corner, so the cell's static IM3 proved a poor guide to the filter, as it was
+for the previous cell. The targets stay on the pending list as cell_budget.
+
+### A near-threshold pair cannot sit on the input's common mode
+
+A secondary pair whose gate is the input and whose control transistor is servoed to a fixed
+current density must drop, in that control transistor, the difference between vcm (0.93 V at
+tt) and the pair's gate-source voltage near threshold (0.6 to 0.7 V). A triode device that
+drops 0.2 to 0.3 V at a few microamps is a degeneration of several kilohms, and it turns the
+pair's g3 negative. Source degeneration keeps the secondary pair's g3 positive only while its
+drop is a small fraction of n·kT/q. Attempts, each `make attempt ATTEMPT=... BENCH=mgtr_gm_dc
+CORNERS=tt,ss_cold,ff_hot,ss_hot,ss_cold_rlow` on the extracted core:
+
+| attempt | change from the present cell | g3_st | g3_ratio | static IM3 at tt |
+|---|---|---|---|---|
+| tests/faults/st_gate_on_input.patch | secondary gates on the inputs, no shift | -0.46 to -1.00 at every corner | 1.32 to 1.71 | -38.8 / -34.2 dBc |
+| doc/attempts/ct_degenerated.patch | control transistors at l = 0.5 µm (about 500 Ω) | +0.50 at tt and vcm, against +0.82 | 0.60 at tt and vcm | -40.8 / -35.5 dBc |
+| present | gate shifted, 150 Ω control transistors | +0.30 to +1.25 | 0.14 to 0.80 | -42.6 / -36.8 dBc |
+
+The fix shifts the gate instead: the secondary gates sit about 0.3 V below the input over
+5.1 kΩ, whose sinks a servo sets so that a full-size replica on the gates' own common mode
+carries 5 µA. The control transistors keep their gates at vdd and drop a few millivolts.
+The shift passes the differential signal at DC exactly, so the DC sweep sees the pair, and
+the 0.2 pF bypass keeps it flat to the tones. A separate servo replaces the old self-bias
+branch, so the cell has no zero-current state: both servos are fed from the bias mirror.
+
+### The sweep bench loaded vcm
+
+The gate-shift sinks draw 40 µA from each input. On the cell's DC sweep the drive sources
+hung from vcm through a 0 V source, so that current came out of the bias mirror's vcm and
+pulled it down, with every figure of the sweep taken at a wrong common mode (a scratch run,
+not committed). The bench now drives the inputs from a copy of vcm
+(benches/blocks/mgtr_gm_dc.sp). In the filter the current comes from the driving node's
+loads and the common-mode loops take it up.
+
+### Technique row and the two-tone beat
+
+With the new cell and the main tail's gate on vtg, the copy with the secondary pair held off
+was only 1.5 dB worse than the filter (`make attempt ATTEMPT=doc/attempts/tail_on_servo.patch
+BENCH=technique`, extracted core, tt: -44.1 against -42.5 dBc). The upper product fell by
+about 9 dB when the secondary pair was on, the lower one by about 2 dB. Scratch runs with an
+ideal common-mode clamp on each node (not committed) traced the lower product to the output
+node's common mode at the 5 MHz beat: a main-pair servo fast enough to follow the input's
+common mode at 5 MHz keeps Gd and Gfb from damping the output's common mode, and that common
+mode modulates their Gm. The fix lets the servo reach the main tail only below about 0.5 MHz.
+Loads at l = 0.5 µm put a quarter of the old gate capacitance on vctl and strengthen the
+loops at the beat. Attempts (`make attempt ATTEMPT=... BENCH=technique`, extracted, tt):
+
+| attempt | IM3 on / off (dBc) | technique |
+|---|---|---|
+| doc/attempts/tail_on_servo.patch | -44.1 / -42.5 | 1.5 dB |
+| doc/attempts/tail_behind_pfet.patch (tail gate through a long pfet) | -45.7 / -41.0 | 4.6 dB |
+| doc/attempts/loads_long.patch (loads at l = 1 µm, 96 fingers) | -43.5 / -38.7 | 4.8 dB |
+| present, `make signoff` | -45.6 / -41.4 | 4.2 dB |
+
+The pfet and the long loads give more technique gain but were not taken. The pfet starts
+wrong (next), and the long loads cost 2 dB of IM3 at tt and twice the load area.
+
+### A start-up that passed with the tails off
+
+With the main tail's gate behind a long pfet held on by its grounded gate, the startup bench
+passed: both nodes ended at vcm and every servo at its operating point. The supply current at
+the end of the ramp was 1.0 mA against 11.9 mA at the operating point. The pfet, with vtg near
+0.9 V, is almost off, so the tails never charged, and the common-mode loops held the nodes at
+vcm with the main pairs off. The startup bench now also requires the final supply current to
+be within 2 % of the operating point's (`make attempt
+ATTEMPT=doc/attempts/tail_behind_pfet.patch BENCH=startup CORNERS=tt,ss_cold` now fails at both
+corners). The tail's gate is reached through 200 kΩ of res_high_po instead.
+
+### Start-up at ss_cold
+
+With the resistor, loads of 32 fingers and the old 13.8 µm integrator capacitor, the output's
+common mode overshot at the end of the ramp at ss_cold and settled after the 2 µs of the row
+(startup bench on the extracted core, a state that was not committed). The load gates sat at
+the bottom of their range through the ramp and the DDA's integrator wound up. Loads of 48
+fingers lift the load gates at ss_cold, and a 9.8 µm integrator capacitor recovers twice as
+fast. The
+integrator alone at 13.8 µm still gives 2.07 µs (`make attempt
+ATTEMPT=doc/attempts/integrator_large.patch BENCH=startup CORNERS=ss_cold`); the present
+design gives 0.96 µs there and 1.61 µs worst, at ff_hot, where the ramp sets it.
+
+### Noise at ss_hot
+
+The noise row is tightest at ss_hot. Lighter main-pair degeneration raises the cell's Gm per
+milliampere, and the loads now carry only the main pair's current, because the secondary pair
+idles at a few microamps. The noise bench gives 7.31 nV/rtHz at ss_hot on the extracted core
+(`make signoff`). The cross-node canceller of the previous cell (0.67 mA) is removed, because
+the two nodes' common-mode loops hold without it at every locked corner. That pays for the main
+pair's current: the filter draws 21.36 mW at tt.
+
+### Layout limits
+
+Magic reads a res_high_po body shorter than 0.51 µm as too narrow, so the main-pair
+degeneration is four strips of 2.85/2.08 µm rather than two short ones. The drawn cell is
+10808 µm² (Transconductor layout).
+
+### Results of the present design
+
+`make signoff` on the committed project, every filter row on the extracted core with the other
+blocks as schematics, printed SIGNOFF PASS for both configurations:
+
+| row | worst | where |
+|---|---|---|
+| function (10 MHz over 500 MHz) | 40.9 dB | ss_hot |
+| reject_500 / reject_700 | 40.8 / 49.5 dB | ss_hot |
+| im3 | -38.5 dBc | ss_cold_rlow (-45.4 at tt) |
+| im3_mismatch (8 samples at tt) | -41.4 dBc | sample 1 |
+| technique / recode | 4.20 dB / 1.02 % | tt |
+| noise | 7.31 nV/rtHz | ss_hot |
+| tracking 50 / 100 / 150 MHz | 0.99 / 1.92 / 1.97 % | ss_hot |
+| cmfb margin code 0 / 63 | 77.3 / 64.8 deg | ff_hot |
+| startup | 1.61 µs | ff_hot |
+| power | 21.36 mW | tt |
+| model_im3 | 2.12 dB | ss_hot |
+| offset (reported) | -6.6 to 6.0 mV, 3 sigma | tt |
+| ripple (stretch) | 1.58 dB, missed | ss_cold |
+
+The planted faults were caught in the same run: servo_mirror_swapped fails the drawn cell's
+startup row, load_source_on_lp its LVS, and st_gate_on_input the filter's technique row.
 
 ## The previous cell
 
