@@ -3,11 +3,19 @@
 sharp-tracker is a third-order Chebyshev tracking low-pass filter for the RF front end of a
 terrestrial DTV tuner, in SKY130 at 1.8 V. It sits between the LNA and a harmonic-rejection
 mixer, and a 6-bit code moves its -3 dB cutoff from 50 to 150 MHz with the LO, so that RF at
-5·LO and 7·LO is rejected before down-conversion. It is the published hybrid architecture, a
-passive RC pole followed by a Gm-C biquad whose transconductors are linearized by self-biased
-multiple gated transistors (MGTR), carried from 90 nm to SKY130 with a fully differential
-output, a bias and overdrive reset for 1.8 V devices, and capacitors rescaled around SKY130
-parasitics.
+5·LO and 7·LO is rejected before down-conversion. It follows the published hybrid
+architecture, a passive RC pole followed by a Gm-C biquad of four identical multiple gated
+transistor (MGTR) transconductors (mgtr_gm), carried from 90 nm to SKY130 with a fully
+differential output, a bias and overdrive reset for 1.8 V devices, and capacitors rescaled
+around SKY130 parasitics.
+
+Each mgtr_gm sums a degenerated lvt main pair, which carries nearly all of the Gm, with a
+small regular-threshold secondary pair biased near threshold, whose positive g3 cancels part
+of the main pair's negative g3. The secondary gates sit about 0.3 V below the inputs. Two
+servos fed from bias_mirror set the main pair's triode tail and the secondary pair's gate
+shift, so the cell has no self-biased branch and no zero-current state. Each filter node has
+one common-mode loop, made of the DDAs of its two cells and capacitors from the node to its
+load gates.
 
 ```
  source 100 ohm diff            node A                       node B = out
@@ -22,47 +30,66 @@ parasitics.
 ## Results
 
 Figures from `make signoff`, that is `signoff run` on signoff/tracker.toml and
-signoff/mgtr_gm.toml (ngspice 45, SKY130 tt, ss_cold at 1.62 V and -20 C, ff_hot at 1.98 V and
-85 C). Every filter row simulates the extracted mgtr_gm core in all four cell places, with
-the other blocks as schematics. The worst corner is given unless a corner is named. The
-schematic column is the same run before the core's layout key was set.
+signoff/mgtr_gm.toml with ngspice 45. Both configurations ended SIGNOFF PASS. Every filter row
+simulates the extracted mgtr_gm core in all four cell places, with the other blocks as
+schematics. The five locked corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C,
+resistors and capacitors high), ff_hot (ff, 1.98 V, 85 C, low), ss_hot (ss, 1.62 V, 85 C,
+high) and ss_cold_rlow (ss, 1.62 V, -20 C, low). The worst corner is given with its name. No
+schematic run of the present cell is kept, so the table has no schematic column.
 
-| row | limit | extracted core | schematic | status |
+| row | what | limit | worst, extracted core | status |
 |---|---|---|---|---|
-| function (10 MHz over 500 MHz at the output) | ≥ 30 dB | 42.4 dB (ss_cold) | 42.9 dB | met |
-| rejection at 500 MHz, 100 MHz code | ≥ 30 dB | 42.1 dB (ss_cold) | 42.6 dB | met |
-| rejection at 700 MHz, 100 MHz code | ≥ 40 dB | 50.8 dB (ss_cold) | 51.4 dB | met |
-| IM3, two -12 dBm tones at 45 and 50 MHz | ≤ -34 dBc | -38.5 dBc (ff_hot), -39.8 at tt | -38.9 dBc | met |
-| IM3 under mismatch, 8 samples at tt | ≤ -34 dBc | -36.2 dBc over 7 samples, sample 6 voided | -38.7 dBc | open |
-| technique: IM3 penalty with the secondary pair held off, tt | ≥ 4 dB | 1.70 dB | 2.13 dB | open |
-| technique: recoded cutoff against the 100 MHz cutoff, tt | ≤ 6 % | 1.40 % | 1.51 % | met |
-| input-referred noise at 10 MHz | ≤ 8 nV/rtHz | 7.94 (ff_hot), 7.02 at tt | 7.96 | met |
-| tracking error, 50 / 100 / 150 MHz | ≤ 6 % | 0.62 / 1.44 / 2.57 % | 1.11 / 1.41 / 2.84 % | met |
-| CMFB phase margin, code 0 | ≥ 50 deg | 75.1 deg (ss_cold) | 78.2 deg | met |
-| CMFB phase margin, code 63 | ≥ 50 deg | 58.7 deg (ff_hot) | 62.0 deg | met |
-| start-up settling after the supply passes 1.62 V | ≤ 2 us | 1.91 us (ss_cold) | 1.64 us | met |
-| power at 1.8 V, tt | ≤ 22 mW | 21.76 mW | 21.71 mW | met |
-| model against transistors, two-tone IM3 | ≤ 3 dB | 1.26 dB (ss_cold), 0.85 at tt | | met |
-| IM3 at tt (stretch) | ≤ -40 dBc | -39.8 dBc | -40.2 dBc | missed |
-| passband ripple (stretch) | ≤ 0.5 dB | 1.36 dB (ss_cold) | 1.41 dB | missed |
-| transconductor output offset, 30 samples (reported) | none | 7.8 mV (3 sigma) | | reported |
+| function_tt | 10 MHz over 500 MHz at the output, tt | ≥ 30 dB | 42.6 dB | met |
+| function | the same at every corner | ≥ 30 dB | 40.9 dB (ss_hot) | met |
+| reject_500 | rejection at 500 MHz, 100 MHz code | ≥ 30 dB | 40.8 dB (ss_hot) | met |
+| reject_700 | rejection at 700 MHz, 100 MHz code | ≥ 40 dB | 49.5 dB (ss_hot) | met |
+| im3 | two -12 dBm tones at 45 and 50 MHz, 100 MHz code | ≤ -34 dBc | -38.5 dBc (ss_cold_rlow), -45.4 at tt | met |
+| im3_mismatch | the same under mismatch, 8 samples at tt | ≤ -34 dBc | -41.4 dBc (sample 1), no sample voided | met |
+| technique | IM3 penalty with the secondary pair held off, tt | ≥ 4 dB | 4.20 dB | met |
+| technique_recode | recoded cutoff against the 100 MHz cutoff, tt | ≤ 6 % | 1.02 % | met |
+| noise | input-referred noise at 10 MHz | ≤ 8 nV/rtHz | 7.31 (ss_hot) | met |
+| track_50 | nearest code against 50 MHz | ≤ 6 % | 0.99 % (ss_hot) | met |
+| track_100 | nearest code against 100 MHz | ≤ 6 % | 1.92 % (ss_hot) | met |
+| track_150 | nearest code against 150 MHz | ≤ 6 % | 1.97 % (ss_hot) | met |
+| cmfb_pm_code0 | common-mode loop phase margin, code 0 | ≥ 50 deg | 77.3 deg (ff_hot) | met |
+| cmfb_pm_code63 | common-mode loop phase margin, code 63 | ≥ 50 deg | 64.8 deg (ff_hot) | met |
+| startup | settling after the supply passes 1.62 V | ≤ 2 us | 1.61 us (ff_hot) | met |
+| power | supply power at 1.8 V, tt | ≤ 22 mW | 21.36 mW | met |
+| model_im3 | behavioural model against the transistors' two-tone IM3 | ≤ 3 dB | 2.12 dB (ss_hot), 0.32 at tt | met |
+| im3_typical (stretch) | IM3 at tt | ≤ -40 dBc | -45.4 dBc | met |
+| ripple (stretch) | passband ripple, 100 MHz code | ≤ 0.5 dB | 1.58 dB (ss_cold), 1.24 at ss_cold_rlow | missed |
+| offset (reported) | transconductor output offset, 30 samples at tt, untrimmed | none | -6.6 to 6.0 mV (3 sigma) | reported |
 
-The drawn core alone (signoff/mgtr_gm.toml): Magic DRC and the kit's KLayout deck clean,
-netgen LVS match, capacitance extracted, 8699 µm², start-up 1.27 / 1.84 / 1.84 us at
-tt / ss_cold / ff_hot against 2 us, untrimmed offset -8.6 to 6.9 mV (3 sigma). The crossings
-(`make crossings`, schematic) miss IM3 by 0.2 dB at ss_cold with low resistors and capacitors
-and start-up by 6 ns at ss, 1.98 V, -20 C.
+The drawn core alone is judged by signoff/mgtr_gm.toml in the same `make signoff`. Magic DRC
+and the kit's KLayout deck found it clean, netgen LVS matched 55 devices and 11 ports, and
+Magic extracted 1530 fF of wiring from its 10808 µm². Its own start-up row, one extracted
+cell with a schematic bias_mirror, gives 0 / 0.94 / 1.50 / 0.05 / 0.40 us at tt / ss_cold /
+ff_hot / ss_hot / ss_cold_rlow against 2 us, where zero means settled before the supply
+reached 1.62 V. Its untrimmed offset is -6.6 to 6.8 mV (3 sigma, 30 samples at tt).
 
 The model row compares the behavioural model (Behavioural model, in doc/) with the
-transistors' own two-tone at each corner. The three planted faults of the two configurations
-(the start-up path removed, the control gates wired to vbn, a load source drawn on the wrong
-net) were each caught by the item they aim at in the same run (Design notes, Planted faults).
+transistors' own two-tone at each corner. The three planted faults were each caught by the item
+they aim at in the same run. The fault servo_mirror_swapped (the shift servo's mirror output
+drawn with drain and gate swapped) left the drawn cell's startup row without a figure at every
+corner, load_source_on_lp (a load source drawn on the wrong net) failed its LVS, and
+st_gate_on_input (the secondary gates on the inputs instead of the shifted nodes) took the
+filter's technique row to 3.81 dB (Design notes, Results of the present design).
 
-What is still open, and why, stands on the pending list that `signoff run` prints. The Design
-notes keep each failure with its cause and fix, and the Design review keeps the review
-findings with the runs that cover them (both in doc/). The layout is described in
-Transconductor layout (doc/), and the Datasheet (doc/) is the reference manual for a user of the
-filter.
+The pending list that `make signoff` prints (signoff/pending) holds two items. The corner
+crossings (`make crossings`) have not been run on the present cell. Their last run, on the
+previous cell's schematic, missed IM3 at ss_cold with low resistors and capacitors, now the
+locked corner ss_cold_rlow, and start-up by 6 ns at ss, 1.98 V, -20 C. The cell's own budget
+on its DC sweep (`make cell-sweep`, extracted core) is missed as well. Its static IM3 is
+-42.6 / -36.8 dBc at 0.22 / 0.27 V per tone at tt and -37.0 / -31.4 dBc at ss_cold_rlow
+against -44 / -40 dBc, and its g3_ratio is 0.80 at ff_hot and 0.51 at ss_hot against 0.5.
+The Design review also keeps two findings whose rebuild is still to come (R21, the two
+integrating DDAs on one node, and R23, the DDA's structure). The response picture and the
+model's curves in the Datasheet were drawn on the previous cell and have not been redrawn.
+
+The Design notes keep each failure with its cause and fix, and the Design review keeps the
+review findings with the runs that cover them (both in doc/). The layout is described in
+Transconductor layout (doc/), and the Datasheet (doc/) is the reference manual for a user of
+the filter.
 
 ![mgtr_gm layout](doc/mgtr_gm_layout.png)
 
@@ -80,14 +107,15 @@ filter.
 The bench takes IBIAS = 50 µA into ibias. vcm is brought out as the common-mode reference of
 the driving stage. In mgtr_gm, vfb is the DDA output and vctl the load gates. The top joins
 the two cells' vfb and vctl on each node over one route, and holds the capacitors from each
-node to its load gates and the cross-node cancellers of the common-mode loops.
+node to its load gates. The inner nets that the benches read (vtg, vls, vct, sp, sn, smr,
+tail) are labelled in the drawn core, as Transconductor layout (doc/) lists them.
 
 ## Use
 
 The project needs the sign-off command `signoff`, ngspice 45, Magic, Netgen, KLayout's Python
 module (klayout.db under $PYTHON_EXE) and the SKY130 kit under $PDK_ROOT, all installed on the
-machine. Only a last line SIGNOFF PASS from `signoff` is a
-sign-off; SIGNOFF OPEN means that everything that failed is on the pending list.
+machine. Only a last line SIGNOFF PASS from `signoff` is a sign-off. SIGNOFF OPEN means that
+everything that failed is on the pending list.
 
 | command | does |
 |---|---|
@@ -97,14 +125,16 @@ sign-off; SIGNOFF OPEN means that everything that failed is on the pending list.
 | `make blocks` | the block characterisation decks at typical |
 | `make bank-im3` | node A's bank alone at node A's two-tone swing, at tt and ff_hot |
 | `make crossings` | the corner crossings, once outside CI (crossings/tracker_crossings.toml) |
-| `make cell-sweep` | the transconductor's DC sweep and static IM3 at the three corners |
+| `make cell-sweep` | the transconductor's DC sweep at the five locked corners, which gives on the extracted core a Gm of 4.98 to 6.53 mS, a g3 of +0.30 to +1.25 mS/V² for the secondary pair alone and a g3_ratio of 0.14 to 0.80 |
+| `make attempt ATTEMPT=doc/attempts/tail_on_servo.patch BENCH=technique CORNERS=tt` | copies the tracked files to build/attempt, applies a design attempt's patch there (the attempts of the Design notes), redraws and extracts the core, and runs one bench at CORNERS |
 | `make gds extracted plot` | draws the core into build/gds, extracts it with its fingers merged, and renders doc/mgtr_gm_layout.png |
-| `make response` | the response bench at the codes nearest 50, 100 and 150 MHz at the three corners, once outside CI (doc/tools/curves.toml), drawn into doc/response.png |
+| `make response` | the response bench at the codes nearest 50, 100 and 150 MHz at tt, ss_cold and ff_hot, once outside CI (doc/tools/curves.toml), drawn into doc/response.png |
 | `make datasheet` | regenerates the tables of the Datasheet (doc/) from the run folders of the last `make signoff` |
 | `make im3-levels iip3` | the twotone bench at tt at six tone levels, then the model's IM3 against tone level with those points (doc/model_im3.png) |
-| `make cutoff-curve noise-curve` | the model's cutoff against code and noise against frequency at the three corners (doc/model_cutoff.png, doc/model_noise.png) |
+| `make cutoff-curve noise-curve` | the model's cutoff against code and noise against frequency at tt, ss_cold and ff_hot (doc/model_cutoff.png, doc/model_noise.png) |
 
-`make setup test` is the test command that CI runs.
+The bench, filter, cell-sweep and bank-im3 targets draw and extract the core first. CI
+(.ci/run) runs the main job `make setup filter` and then the test command `make setup test`.
 
 ## Benches
 
@@ -116,21 +146,27 @@ sign-off; SIGNOFF OPEN means that everything that failed is on the pending list.
 | noise | .noise at the 100 MHz code, source resistors noiseless | vn10_nv |
 | tracking | -3 dB cutoff of all 64 codes | err50_pct err100_pct err150_pct |
 | cmfb | each node's loop opened at its vfb-to-vctl route, double injection, codes 0 and 63 | pm_code0_deg pm_code63_deg |
-| startup | 10 µs supply ramp, codes 0 and 63 | settle_us p_mw |
+| startup | 10 µs supply ramp, codes 0 and 63, settling of the output common mode and the four vls, with the run voided unless both nodes end within 50 mV of vcm, vcm and every vls within 10 mV of the operating point, and the supply current within 2 % of the operating point's | settle_us p_mw |
+| cell_startup (signoff/mgtr_gm.toml) | one drawn cell as the damping cell with a schematic bias_mirror, 10 µs supply ramp, settling of its output common mode and vls | settle_us |
 | offset | one mgtr_gm in unity feedback, 30 mismatch samples | vos_mv |
 | node_caps (no row) | capacitance per side of the pole node, node A and the output at codes 0 and 63, from the operating point | n0_pole n0_nodea n0_output, with c0_ and unit_ figures in fF |
 | capbank6_im3 (no row) | node A's bank alone, fed from 200 ohm per side, 45 and 50 MHz at 0.27 V per tone | im3_dbc msb_plate_min_v msb_plate_max_v |
-| mgtr_gm_dc (no row) | one cell's DC transfer at its input common mode of vcm and vcm ± 30 mV, outputs held at vcm | gm and static two-tone IM3 at 0.22 and 0.27 V per tone, from measure.sweep |
+| mgtr_gm_dc (no row) | one cell's DC transfer at its input common mode of vcm and vcm ± 30 mV, outputs held at vcm, then again with vct held at vss (main pair alone) and with vtg held at vss (secondary pair alone) | Gm and static two-tone IM3 at 0.22 and 0.27 V per tone, g1 and g3 of the cell, of the main pair alone and of the secondary pair alone, and g3_ratio, from measure.sweep |
 | technique (command) | a netlist copy with vct tied to vss, recoded to the original's cutoff, two-tone on both | im3_gain_db recode_err_pct |
 | model (command) | the behavioural model's block benches (mgtr_gm_dc, node_caps, cm_impedance, mgtr_gm_noise, rcpole_noise), its prediction, and the twotone bench for comparison | im3_err_db, with the model's and the transistors' IM3 |
 | response (no row, doc/tools/curves.toml) | every code's -3 dB point, then the response of the codes nearest 50, 100 and 150 MHz into code*.dat | code50 code100 code150 |
 
 Sources are 50 ohm per side with the common mode copied from vcm, code pins are driven
 through 1 kohm, and each output is loaded with 1 pF. Every bench from an operating point
-prints the supply current, the four vct and tail gates, both node common modes and each main
-pair's sources against its replica's, and voids its run if a self-biased branch sits at zero
-current or a servo at the supply, a node's common mode is more than 50 mV from vcm, or a main
-pair's sources are more than 30 mV from its replica's.
-The Python in measure/ (coherent DFT, IM3, selectivity, static IM3 from a DC sweep, the netlist copy with the secondary
-pair held off) needs numpy. The behavioural model in model/ (Behavioural model, in doc/) needs
-numpy and scipy, its curves and the datasheet's plots matplotlib, and the tests pytest.
+includes benches/common/bias_check.sp and bias_check_secondary.sp. They print the supply
+current, the four tail-servo gates (vtg), both node common modes, each main pair's mean
+source against its replica's, the four shift-servo gates (vls) and the four control gates
+(vct). The run is voided when a vtg or vls is below 0.3 V or within 20 mV of the supply, a vct
+is more than 120 mV below the supply, a node's common mode is more than 50 mV from vcm, or a
+main pair's sources are more than 30 mV from its replica's. The technique copy includes only
+bias_check.sp, because its vct is tied to vss.
+
+The Python in measure/ (coherent DFT, IM3, selectivity, static IM3 and g1 and g3 from a DC
+sweep, the netlist copy with the secondary pair held off) needs numpy. The behavioural model
+in model/ (Behavioural model, in doc/) needs numpy and scipy, its curves and the datasheet's
+plots matplotlib, and the tests pytest.

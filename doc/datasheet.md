@@ -7,11 +7,13 @@ RF at 5·LO and 7·LO before down-conversion. A 6-bit code sets the cutoff, and 
 (nfet_01v8, nfet_01v8_lvt, pfet_01v8, res_high_po and cap_mim_m3_1).
 
 A passive RC pole is followed by a Gm-C biquad of four identical MGTR transconductors (mgtr_gm).
-Each transconductor sums a degenerated, fully differential main pair (MT) with a
-pseudo-differential secondary pair (ST), whose current a control transistor (CT) sets from a
-self-biasing branch inside the cell. Gm1 and the feedback cell Gfb drive node A, and Gm2 and the
-damping cell Gd drive the output. The same code switches the three binary MIM banks, so one
-code keeps the prototype's shape at every cutoff.
+Each transconductor sums a degenerated, fully differential main pair (MT), which carries
+nearly all of its Gm, with a small pseudo-differential secondary pair (ST) biased near
+threshold, whose positive g3 cancels part of the main pair's negative g3. A control transistor
+(CT) in triode lightly degenerates each ST device. Two servos inside the cell, both fed from
+bias_mirror, set the main pair's tail and the gate shift of the ST. Gm1 and the feedback cell
+Gfb drive node A, and Gm2 and the damping cell Gd drive the output. The same code switches the
+three binary MIM banks, so one code keeps the prototype's shape at every cutoff.
 
 ```
  source 100 ohm diff            node A                       node B = out
@@ -24,18 +26,17 @@ code keeps the prototype's shape at every cutoff.
 ```
 
 R1 is 150 Ω per side. The bank units are 0.42 pF (C1), 0.235 pF (C_A) and 0.42 pF (C_B) per
-side, and each bank follows C(k) = Cu·(N0 + k), where N0 of 10.1 to 10.5 units holds the fixed
-MIM, the residue of the off bits and the parasitics of the node. Both filter nodes are
+side, and each bank follows C(k) = Cu·(N0 + k), where N0 of 10.7 to 11.7 units at tt holds the
+fixed MIM, the residue of the off bits and the parasitics of the node. Both filter nodes are
 differential, and each has one common-mode loop made of the two DDAs of its cells on one route
-to the load gates (vctl), capacitors from the node to its load gates, and a cross-node
-canceller.
+to the load gates (vctl) and capacitors from the node to its load gates.
 
 ## Pins
 
 | pin | direction | level | use |
 |---|---|---|---|
 | inp, inn | analog input | DC at vcm, signal up to two tones of -12 dBm each available from 100 Ω differential | filter input from the LNA, which is characterised as a 100 Ω differential source (50 Ω per side) |
-| outp, outn | analog output | common mode within 9 mV of vcm, passband gain about -0.7 dB from the source's open-circuit voltage | filter output to the mixer, characterised with 1 pF per side |
+| outp, outn | analog output | common mode within 9 mV of vcm, passband gain about -0.9 dB from the source's open-circuit voltage | filter output to the mixer, characterised with 1 pF per side |
 | code0 … code5 | digital input | 0 or vdd, static | cutoff code, code0 the LSB; code 0 gives the highest cutoff |
 | ibias | current input | 50 µA into the pin, from a source referred to vdd | reference current of bias_mirror |
 | vcm | analog output | 0.89 to 0.97 V over the corners | common-mode reference for the driving stage's own common-mode loop |
@@ -44,10 +45,11 @@ canceller.
 
 The inputs are DC coupled. The driving stage must hold its output common mode at vcm, because
 the first transconductor takes its input common mode from the pole's output, and every
-operating-point check is made with the source's common mode copied from vcm. vcm comes from a
-replica of the main pair in bias_mirror and is decoupled on chip by 0.2 pF only. It must drive
-a high-impedance input, since every testbench copies it through an ideal voltage-controlled
-source and none loads it.
+operating-point check is made with the source's common mode copied from vcm. It must also
+supply the DC current that the gate-shift sinks of Gm1 draw through R1, about 40 µA per side
+(Design notes, The sweep bench loaded vcm). vcm comes from a replica of the main pair in
+bias_mirror and is decoupled on chip by 0.2 pF only. It must drive a high-impedance input,
+since every testbench copies it through an ideal voltage-controlled source and none loads it.
 
 The code pins go to the gates of the bank switches alone and draw no static current. The
 testbenches drive them through 1 kΩ. No testbench changes the code while the filter runs, so
@@ -62,11 +64,13 @@ the settling after a code step is not characterised.
 | ibias | 50 µA |
 | source | 100 Ω differential, common mode at vcm |
 | load | 1 pF per side to ground |
-| corners run | tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, resistors and capacitors high), ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low) |
+| corners run | tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, resistors and capacitors high), ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low), ss_hot (ss, 1.62 V, 85 C, resistors and capacitors high), ss_cold_rlow (ss, 1.62 V, -20 C, resistors and capacitors low) |
 
-Every figure below that names a corner comes from these three corners. Process, supply and
-temperature crossings were run once on the schematic (the design notes, Block decks and
-crossings) and are not repeated here.
+Every figure below that names a corner comes from these five corners. The electrical
+characteristics give all five, and the operating point and the code tables give tt, ss_cold
+and ff_hot. The other process, supply and temperature crossings were last run on the schematic
+of the previous cell (Design notes, Block decks and crossings) and have not been rerun on the
+present one.
 
 ## Operating point
 
@@ -75,13 +79,13 @@ Generated by `python3 doc/tools/tables.py operating` from the ac bench logs of `
 
 | quantity | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| supply current at the operating point (mA) | 12.09 | 12.42 | 11.49 |
+| supply current at the operating point (mA) | 11.87 | 10.98 | 12.57 |
 | vcm (V) | 0.935 | 0.974 | 0.886 |
-| node A common mode against vcm (mV) | -0.1 | +8.5 | -7.4 |
-| output common mode against vcm (mV) | -0.1 | +8.2 | -7.4 |
-| code nearest 100 MHz | 14 | 11 | 17 |
-| its -3 dB cutoff (MHz) | 101.0 | 101.6 | 99.6 |
-| gain at 10 MHz from the source's open-circuit voltage (dB) | -0.73 | -0.84 | -0.69 |
+| node A common mode against vcm (mV) | -1.9 | +4.4 | -9.0 |
+| output common mode against vcm (mV) | -2.0 | +4.4 | -9.0 |
+| code nearest 100 MHz | 16 | 11 | 21 |
+| its -3 dB cutoff (MHz) | 99.6 | 101.2 | 100.8 |
+| gain at 10 MHz from the source's open-circuit voltage (dB) | -0.88 | -0.89 | -1.03 |
 <!-- end operating -->
 
 ## Cutoff code
@@ -98,81 +102,81 @@ Generated by `python3 doc/tools/tables.py codes` from the tracking bench logs of
 
 | target | tt code | error | ss_cold code | error | ff_hot code | error |
 |---|---|---|---|---|---|---|
-| 50 MHz | 40 | 0.25 % | 34 | 0.42 % | 45 | 0.62 % |
-| 100 MHz | 14 | 0.90 % | 11 | 1.44 % | 17 | 0.41 % |
-| 150 MHz | 6 | 1.11 % | 4 | 0.00 % | 7 | 2.57 % |
+| 50 MHz | 44 | 0.45 % | 34 | 0.65 % | 55 | 0.12 % |
+| 100 MHz | 16 | 0.47 % | 11 | 1.09 % | 21 | 0.74 % |
+| 150 MHz | 7 | 0.91 % | 4 | 0.74 % | 10 | 1.36 % |
 
 | over targets from 50 to 150 MHz | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| largest step between neighbouring codes | 6.83 % | 7.85 % | 5.49 % |
-| worst error of the nearest code | 2.90 % | 3.36 % | 2.67 % |
+| largest step between neighbouring codes | 6.50 % | 7.88 % | 4.63 % |
+| worst error of the nearest code | 2.84 % | 3.27 % | 2.26 % |
 
 | code | tt (MHz) | ss_cold (MHz) | ff_hot (MHz) |
 |---|---|---|---|
-| 0 | 233.9 | 210.4 | 253.7 |
-| 1 | 213.0 | 190.9 | 231.6 |
-| 2 | 196.1 | 175.3 | 213.2 |
-| 3 | 181.5 | 161.8 | 198.3 |
-| 4 | 168.6 | **150.0** | 184.6 |
-| 5 | 158.5 | 140.8 | 173.1 |
-| 6 | **148.3** | 131.6 | 163.0 |
-| 7 | 140.4 | 124.5 | **153.9** |
-| 8 | 132.5 | 117.4 | 145.9 |
-| 9 | 126.3 | 111.9 | 138.7 |
-| 10 | 119.7 | 106.0 | 132.0 |
-| 11 | 114.5 | **101.4** | 126.4 |
-| 12 | 109.4 | 96.8 | 120.6 |
-| 13 | 104.8 | 92.7 | 115.7 |
-| 14 | **100.9** | 89.4 | 111.3 |
-| 15 | 96.8 | 85.6 | 106.8 |
-| 16 | 93.2 | 82.4 | 103.0 |
-| 17 | 90.1 | 79.8 | **99.6** |
-| 18 | 86.8 | 76.8 | 95.9 |
-| 19 | 83.9 | 74.2 | 92.8 |
-| 20 | 81.3 | 72.0 | 90.1 |
-| 21 | 78.9 | 69.9 | 87.2 |
-| 22 | 76.3 | 67.6 | 84.5 |
-| 23 | 74.1 | 65.7 | 82.1 |
-| 24 | 72.2 | 64.0 | 79.9 |
-| 25 | 70.2 | 62.2 | 77.6 |
-| 26 | 68.2 | 60.4 | 75.5 |
-| 27 | 66.4 | 58.9 | 73.5 |
-| 28 | 64.8 | 57.5 | 71.8 |
-| 29 | 63.4 | 56.3 | 70.0 |
-| 30 | 61.7 | 54.7 | 68.2 |
-| 31 | 60.1 | 53.4 | 66.6 |
-| 32 | 58.8 | 52.2 | 65.1 |
-| 33 | 57.6 | 51.2 | 63.8 |
-| 34 | 56.4 | **50.2** | 62.3 |
-| 35 | 55.1 | 49.0 | 60.9 |
-| 36 | 53.9 | 47.9 | 59.6 |
-| 37 | 52.7 | 46.9 | 58.4 |
-| 38 | 51.7 | 46.1 | 57.3 |
-| 39 | 50.8 | 45.3 | 56.3 |
-| 40 | **49.9** | 44.5 | 55.1 |
-| 41 | 48.8 | 43.5 | 53.9 |
-| 42 | 47.9 | 42.7 | 52.9 |
-| 43 | 47.0 | 41.9 | 52.0 |
-| 44 | 46.2 | 41.2 | 51.1 |
-| 45 | 45.5 | 40.6 | **50.3** |
-| 46 | 44.8 | 40.0 | 49.4 |
-| 47 | 43.9 | 39.3 | 48.5 |
-| 48 | 43.1 | 38.6 | 47.6 |
-| 49 | 42.4 | 37.9 | 46.9 |
-| 50 | 41.7 | 37.3 | 46.1 |
-| 51 | 41.1 | 36.8 | 45.4 |
-| 52 | 40.5 | 36.3 | 44.8 |
-| 53 | 40.0 | 35.8 | 44.0 |
-| 54 | 39.3 | 35.3 | 43.3 |
-| 55 | 38.7 | 34.7 | 42.6 |
-| 56 | 38.1 | 34.2 | 42.0 |
-| 57 | 37.5 | 33.7 | 41.4 |
-| 58 | 37.0 | 33.3 | 40.9 |
-| 59 | 36.5 | 32.8 | 40.3 |
-| 60 | 36.1 | 32.4 | 39.8 |
-| 61 | 35.6 | 32.0 | 39.2 |
-| 62 | 35.1 | 31.7 | 38.6 |
-| 63 | 34.6 | 31.2 | 38.1 |
+| 0 | 251.2 | 208.7 | 296.0 |
+| 1 | 227.7 | 189.3 | 269.6 |
+| 2 | 208.4 | 173.7 | 248.4 |
+| 3 | 192.8 | 160.6 | 229.6 |
+| 4 | 179.9 | **148.9** | 213.5 |
+| 5 | 167.6 | 139.7 | 200.7 |
+| 6 | 158.3 | 130.8 | 187.9 |
+| 7 | **148.6** | 123.6 | 178.2 |
+| 8 | 141.4 | 116.8 | 168.0 |
+| 9 | 133.6 | 111.3 | 160.1 |
+| 10 | 127.6 | 105.5 | **152.0** |
+| 11 | 121.5 | **101.1** | 145.3 |
+| 12 | 116.3 | 96.4 | 139.2 |
+| 13 | 111.9 | 92.4 | 133.1 |
+| 14 | 107.0 | 89.2 | 128.2 |
+| 15 | 103.0 | 85.4 | 123.3 |
+| 16 | **99.5** | 82.3 | 118.5 |
+| 17 | 95.6 | 79.7 | 114.6 |
+| 18 | 92.4 | 76.7 | 110.8 |
+| 19 | 89.7 | 74.2 | 106.9 |
+| 20 | 86.6 | 72.0 | 103.6 |
+| 21 | 83.9 | 69.8 | **100.7** |
+| 22 | 81.5 | 67.6 | 97.5 |
+| 23 | 79.4 | 65.7 | 94.6 |
+| 24 | 76.9 | 64.0 | 92.0 |
+| 25 | 74.7 | 62.3 | 89.8 |
+| 26 | 72.8 | 60.5 | 87.2 |
+| 27 | 71.2 | 58.9 | 84.9 |
+| 28 | 69.3 | 57.6 | 82.8 |
+| 29 | 67.4 | 56.4 | 80.9 |
+| 30 | 65.9 | 54.9 | 79.1 |
+| 31 | 64.5 | 53.5 | 77.1 |
+| 32 | 63.2 | 52.3 | 75.2 |
+| 33 | 61.6 | 51.3 | 73.6 |
+| 34 | 60.2 | **50.3** | 72.1 |
+| 35 | 58.9 | 49.2 | 70.8 |
+| 36 | 57.8 | 48.1 | 69.1 |
+| 37 | 56.7 | 47.1 | 67.6 |
+| 38 | 55.6 | 46.2 | 66.3 |
+| 39 | 54.4 | 45.4 | 65.1 |
+| 40 | 53.3 | 44.7 | 64.0 |
+| 41 | 52.3 | 43.8 | 62.8 |
+| 42 | 51.5 | 42.9 | 61.5 |
+| 43 | 50.6 | 42.1 | 60.3 |
+| 44 | **49.8** | 41.4 | 59.3 |
+| 45 | 48.8 | 40.8 | 58.3 |
+| 46 | 47.9 | 40.2 | 57.4 |
+| 47 | 47.1 | 39.5 | 56.5 |
+| 48 | 46.4 | 38.8 | 55.6 |
+| 49 | 45.7 | 38.2 | 54.6 |
+| 50 | 45.1 | 37.6 | 53.7 |
+| 51 | 44.4 | 37.0 | 52.8 |
+| 52 | 43.6 | 36.5 | 52.0 |
+| 53 | 42.9 | 36.0 | 51.3 |
+| 54 | 42.3 | 35.6 | 50.6 |
+| 55 | 41.7 | 35.0 | **49.9** |
+| 56 | 41.1 | 34.5 | 49.1 |
+| 57 | 40.6 | 34.0 | 48.4 |
+| 58 | 40.1 | 33.5 | 47.7 |
+| 59 | 39.6 | 33.1 | 47.0 |
+| 60 | 39.0 | 32.7 | 46.4 |
+| 61 | 38.4 | 32.3 | 45.8 |
+| 62 | 37.9 | 31.9 | 45.3 |
+| 63 | 37.4 | 31.6 | 44.8 |
 <!-- end codes -->
 
 ## Electrical characteristics
@@ -183,59 +187,64 @@ the drawn transconductor core, extracted with its wiring capacitance, in all fou
 with the other blocks as schematics with estimated wire loads. cmfb_dda is drawn inside
 mgtr_gm, so its schematic is handed to the benches but not used by the extracted core. "model
 against" marks the one row that compares the behavioural model (Behavioural model, in doc/)
-with the transistors. "n/a" marks a corner at which the specification does
-not judge the row, and "missing" a corner at which the run gave no figure. Stretch rows and
-reported rows gate nothing.
+with the transistors. "n/a" marks a corner at which the specification does not judge the row,
+and "missing" a corner at which the run gave no figure. Stretch rows and reported rows gate
+nothing.
+
+The filter's startup row follows the output common mode and the four shift servos (vls), and
+its bench voids the run unless both nodes end within 50 mV of vcm, vcm and every vls within
+10 mV of the operating point, and the supply current within 2 % of it.
 
 The drawn core alone is judged by its own configuration. `signoff run signoff/mgtr_gm.toml`
-finds it clean in Magic DRC and in the kit's KLayout deck, matching its schematic in netgen LVS,
-and 8699 µm² in area. Its start-up bench adds a schematic bias_mirror to the drawn cell.
+finds it clean in Magic DRC and in the kit's KLayout deck and matching its schematic in netgen
+LVS. Its start-up bench adds a schematic bias_mirror to the drawn cell and follows the output
+common mode and vls, because vct is held at the supply. A figure of zero means that the cell
+had settled before the supply reached 1.62 V.
 
 <!-- begin electrical -->
 Generated by `python3 doc/tools/tables.py electrical` from report.json and spec/ of each run folder under build/signoff.
 
-From `signoff run signoff/tracker.toml` (signoff 1.6c, verdict OPEN). The benches were given these netlists: extracted mgtr_gm; schematic bias_mirror, capbank6, cmfb_dda, rcpole.
+From `signoff run signoff/tracker.toml` (signoff 1.6c, verdict PASS). The benches were given these netlists: extracted mgtr_gm; schematic bias_mirror, capbank6, cmfb_dda, rcpole.
 
-| row | about | limit | tt | ss_cold | ff_hot | netlist | bench | status |
-|---|---|---|---|---|---|---|---|---|
-| function_tt | Whole circuit, transient: 10 MHz tone over 500 MHz tone at the output | ≥ 30 dB | 43.48 | n/a | n/a | extracted mgtr_gm | function | met |
-| function | Whole circuit, transient, every corner: 10 MHz tone over 500 MHz tone | ≥ 30 dB | 43.48 | 42.37 | 44.00 | extracted mgtr_gm | function | met |
-| reject_500 | Rejection at 500 MHz (5th LO harmonic), 100 MHz code | ≥ 30 dB | 43.23 | 42.08 | 43.76 | extracted mgtr_gm | ac | met |
-| reject_700 | Rejection at 700 MHz (7th LO harmonic), 100 MHz code | ≥ 40 dB | 51.98 | 50.83 | 52.48 | extracted mgtr_gm | ac | met |
-| im3 | IM3, two -12 dBm tones at 45 and 50 MHz, 100 MHz code | ≤ -34 dBc | -39.84 | -40.95 | -38.49 | extracted mgtr_gm | twotone | met |
-| im3_mismatch | IM3 under mismatch, fixed seeds, typical corner, 8 samples | ≤ -34 dBc | missing | n/a | n/a | extracted mgtr_gm | twotone | no figure (open) |
-| technique | IM3 penalty with the secondary pair held off | ≥ 4 dB | 1.696 | n/a | n/a | extracted mgtr_gm | technique | missed (open) |
-| technique_recode | Cutoff of the recoded copy against the 100 MHz cutoff | ≤ 6 % | 1.398 | n/a | n/a | extracted mgtr_gm | technique | met |
-| noise | Input-referred noise at 10 MHz, source excluded, 100 MHz code | ≤ 8 nV/rtHz | 7.023 | 6.284 | 7.944 | extracted mgtr_gm | noise | met |
-| track_50 | Best code's -3 dB cutoff against 50 MHz | ≤ 6 % | 0.2546 | 0.4153 | 0.6178 | extracted mgtr_gm | tracking | met |
-| track_100 | Best code's -3 dB cutoff against 100 MHz | ≤ 6 % | 0.8973 | 1.442 | 0.4139 | extracted mgtr_gm | tracking | met |
-| track_150 | Best code's -3 dB cutoff against 150 MHz | ≤ 6 % | 1.112 | 0.004067 | 2.569 | extracted mgtr_gm | tracking | met |
-| cmfb_pm_code0 | CMFB loop phase margin, code 0, worst of the two node loops | ≥ 50 deg | 76.52 | 75.07 | 75.45 | extracted mgtr_gm | cmfb | met |
-| cmfb_pm_code63 | CMFB loop phase margin, code 63, worst of the two node loops | ≥ 50 deg | 62.73 | 59.20 | 58.74 | extracted mgtr_gm | cmfb | met |
-| startup | Output common mode and self-bias settled after the supply passes 1.62 V, 10 us ramp | ≤ 2 us | 1.489 | 1.912 | 1.636 | extracted mgtr_gm | startup | met |
-| power | Supply power at 1.8 V, from a transient after start-up | ≤ 22 mW | 21.76 | n/a | n/a | extracted mgtr_gm | startup | met |
-| model_im3 | Model against transistors, two-tone IM3 point | ≤ 3 dB | 0.8527 | 1.262 | 0.002800 | model against extracted mgtr_gm | model | met |
-| offset | Transconductor output offset in unity feedback (its damping connection), untrimmed, mean and 3 sigma, 30 samples (3sigma) | reported | -7.266 to 7.848 | n/a | n/a | extracted mgtr_gm | offset | reported |
-| im3_typical | IM3 at the typical corner, stretch | ≤ -40 dBc | -39.84 | n/a | n/a | extracted mgtr_gm | twotone | missed (stretch) |
-| ripple | Passband ripple, 100 MHz code, stretch | ≤ 0.5 dB | 0.8488 | 1.361 | 0.2626 | extracted mgtr_gm | ac | missed (stretch) |
-
-The run's own words on each binding row that it did not pass:
-
-- im3_mismatch: 1 of 8 runs gave no value: at tt sample 6, ngspice: Error: a filter node's common mode is more than 50 mV from vcm
-- technique: 1.696 dB (at least 4) at tt
+| row | about | limit | tt | ss_cold | ff_hot | ss_hot | ss_cold_rlow | netlist | bench | status |
+|---|---|---|---|---|---|---|---|---|---|---|
+| function_tt | Whole circuit, transient: 10 MHz tone over 500 MHz tone at the output | ≥ 30 dB | 42.58 | n/a | n/a | n/a | n/a | extracted mgtr_gm | function | met |
+| function | Whole circuit, transient, every corner: 10 MHz tone over 500 MHz tone | ≥ 30 dB | 42.58 | 41.41 | 42.34 | 40.89 | 42.89 | extracted mgtr_gm | function | met |
+| reject_500 | Rejection at 500 MHz (5th LO harmonic), 100 MHz code | ≥ 30 dB | 42.39 | 41.26 | 42.06 | 40.77 | 42.50 | extracted mgtr_gm | ac | met |
+| reject_700 | Rejection at 700 MHz (7th LO harmonic), 100 MHz code | ≥ 40 dB | 51.16 | 50.02 | 50.82 | 49.45 | 51.28 | extracted mgtr_gm | ac | met |
+| im3 | IM3, two -12 dBm tones at 45 and 50 MHz, 100 MHz code | ≤ -34 dBc | -45.36 | -46.48 | -42.79 | -45.31 | -38.51 | extracted mgtr_gm | twotone | met |
+| im3_mismatch | IM3 under mismatch, fixed seeds, typical corner, 8 samples | ≤ -34 dBc | -47.04 to -41.37 | n/a | n/a | n/a | n/a | extracted mgtr_gm | twotone | met |
+| technique | IM3 penalty with the secondary pair held off | ≥ 4 dB | 4.197 | n/a | n/a | n/a | n/a | extracted mgtr_gm | technique | met |
+| technique_recode | Cutoff of the recoded copy against the 100 MHz cutoff | ≤ 6 % | 1.017 | n/a | n/a | n/a | n/a | extracted mgtr_gm | technique | met |
+| noise | Input-referred noise at 10 MHz, source excluded, 100 MHz code | ≤ 8 nV/rtHz | 6.205 | 5.957 | 6.538 | 7.312 | 5.298 | extracted mgtr_gm | noise | met |
+| track_50 | Best code's -3 dB cutoff against 50 MHz | ≤ 6 % | 0.4481 | 0.6504 | 0.1207 | 0.9856 | 0.6972 | extracted mgtr_gm | tracking | met |
+| track_100 | Best code's -3 dB cutoff against 100 MHz | ≤ 6 % | 0.4725 | 1.091 | 0.7378 | 1.917 | 0.6567 | extracted mgtr_gm | tracking | met |
+| track_150 | Best code's -3 dB cutoff against 150 MHz | ≤ 6 % | 0.9098 | 0.7387 | 1.360 | 1.970 | 1.808 | extracted mgtr_gm | tracking | met |
+| cmfb_pm_code0 | CMFB loop phase margin, code 0, worst of the two node loops | ≥ 50 deg | 78.19 | 79.19 | 77.30 | 79.76 | 78.48 | extracted mgtr_gm | cmfb | met |
+| cmfb_pm_code63 | CMFB loop phase margin, code 63, worst of the two node loops | ≥ 50 deg | 67.66 | 69.91 | 64.77 | 70.64 | 66.43 | extracted mgtr_gm | cmfb | met |
+| startup | Output common mode and self-bias settled after the supply passes 1.62 V, 10 us ramp | ≤ 2 us | 0.6319 | 0.9601 | 1.612 | 0.02803 | 0.4019 | extracted mgtr_gm | startup | met |
+| power | Supply power at 1.8 V, from a transient after start-up | ≤ 22 mW | 21.36 | n/a | n/a | n/a | n/a | extracted mgtr_gm | startup | met |
+| model_im3 | Model against transistors, two-tone IM3 point | ≤ 3 dB | 0.3241 | 1.765 | 0.6108 | 2.121 | 1.040 | model against extracted mgtr_gm | model | met |
+| offset | Transconductor output offset in unity feedback (its damping connection), untrimmed, mean and 3 sigma, 30 samples (3sigma) | reported | -6.565 to 5.989 | n/a | n/a | n/a | n/a | extracted mgtr_gm | offset | reported |
+| im3_typical | IM3 at the typical corner, stretch | ≤ -40 dBc | -45.36 | n/a | n/a | n/a | n/a | extracted mgtr_gm | twotone | met (stretch) |
+| ripple | Passband ripple, 100 MHz code, stretch | ≤ 0.5 dB | 1.356 | 1.581 | 1.297 | 1.441 | 1.237 | extracted mgtr_gm | ac | missed (stretch) |
 
 From `signoff run signoff/mgtr_gm.toml` (signoff 1.6c, verdict PASS). The benches were given these netlists: extracted mgtr_gm.
 
-| row | about | limit | tt | ss_cold | ff_hot | netlist | bench | status |
-|---|---|---|---|---|---|---|---|---|
-| startup | Drawn mgtr_gm alone: output common mode and vct settled after the supply passes 1.62 V on a 10 us ramp | ≤ 2 us | 1.266 | 1.844 | 1.843 | extracted mgtr_gm | startup | met |
-| offset | Drawn mgtr_gm in unity feedback (its damping connection), untrimmed output offset, 3 sigma about the mean, 30 samples (3sigma) | reported | -8.557 to 6.860 | n/a | n/a | extracted mgtr_gm | offset | reported |
+| row | about | limit | tt | ss_cold | ff_hot | ss_hot | ss_cold_rlow | netlist | bench | status |
+|---|---|---|---|---|---|---|---|---|---|---|
+| startup | Drawn mgtr_gm alone: output common mode and vct settled after the supply passes 1.62 V on a 10 us ramp | ≤ 2 us | 0.000 | 0.9435 | 1.502 | 0.04574 | 0.3977 | extracted mgtr_gm | startup | met |
+| offset | Drawn mgtr_gm in unity feedback (its damping connection), untrimmed output offset, 3 sigma about the mean, 30 samples (3sigma) | reported | -6.576 to 6.814 | n/a | n/a | n/a | n/a | extracted mgtr_gm | offset | reported |
 <!-- end electrical -->
 
 `make datasheet` regenerates this table, the operating point and the code tables from the run
 folders that the last `make signoff` left under build/signoff.
 
 ## Curves
+
+The curves below were drawn on the previous transconductor and have not been redrawn on the
+present one. Each caption says what the curve shows and then gives the present cell's figures
+from `make signoff` (extracted core).
 
 ![response](response.png)
 
@@ -244,35 +253,41 @@ the extracted mgtr_gm core and the other blocks as schematics. The response benc
 (benches/response.sp) scans every code as the tracking bench does, picks the nearest code to
 each target, and writes its response from 1 MHz to 2 GHz. `make response` runs it at each corner
 through `signoff sim` on a configuration outside CI (doc/tools/curves.toml) and draws the
-figure with `python3 doc/tools/response.py`. It picked the same codes as the tracking bench
-at every corner. The gain is taken from the source's open-circuit voltage.
+figure with `python3 doc/tools/response.py`. The gain is taken from the source's open-circuit
+voltage. The figure shows codes 40, 14 and 6 at tt, and the present cell's codes are those of
+the code table above.
 
 ![model IM3](model_im3.png)
 
-IM3 against tone level at tt from the behavioural model at its own 100 MHz code (15), with the
-twotone bench's points at code 14 (`make im3-levels iip3`, extracted core). The model's IIP3
-is 7.5 dBm at -12 dBm per tone and 7.7 dBm at low level. The model stays within 1.6 dB of the
-transistors from -24 to -6 dBm, and within 0.9 dB at the specification's -12 dBm. IM3 reaches
-the -34 dBc limit near -9.7 dBm per tone.
+IM3 against tone level at tt from the behavioural model, with the twotone bench's points
+(`make im3-levels iip3`, extracted core). On the previous cell the model's IIP3 was 7.5 dBm at
+-12 dBm per tone, and IM3 reached the -34 dBc limit near -9.7 dBm per tone. On the present cell
+the model bench gives -45.0 dBc from the model at -12 dBm per tone at tt, against -45.4 dBc from
+the transistors.
 
 ![model cutoff](model_cutoff.png)
 
-The cutoff of every code from the behavioural model at the three corners (`make
-cutoff-curve`). It spans 231.7 to 35.0 MHz at tt, 207.8 to 31.3 MHz at ss_cold and 251.6 to
-38.9 MHz at ff_hot, 1 to 2 % above the tracking bench's cutoffs in the code table above.
+The cutoff of every code from the behavioural model at tt, ss_cold and ff_hot (`make
+cutoff-curve`). On the present cell the model's cutoff runs about 3 % above the tracking
+bench's, so the model's own 100 MHz code is one above the transistors' at every corner.
 
 ![model noise](model_noise.png)
 
 The output noise and the input-referred noise against frequency at the 100 MHz code from the
-behavioural model (`make noise-curve`). At 10 MHz the model gives 6.85, 6.33 and 7.00 nV/rtHz
-input-referred at tt, ss_cold and ff_hot, against 7.02, 6.28 and 7.94 on the noise bench.
-The input-referred noise rises above the cutoff because the filter's gain falls faster than
-its output noise.
+behavioural model (`make noise-curve`). The input-referred noise rises above the cutoff because
+the filter's gain falls faster than its output noise. On the present cell the model gives 5.0,
+5.4, 4.4, 6.1 and 4.7 nV/rtHz input-referred at 10 MHz at tt, ss_cold, ff_hot, ss_hot and
+ss_cold_rlow, 10 to 32 % below the noise row, which is judged on the transistors alone.
 
-The layout of one transconductor core, with its DDA and self-bias branch, is shown below and
-described in Transconductor layout.
+## Layout
 
 ![mgtr_gm layout](mgtr_gm_layout.png)
+
+One transconductor core is drawn, with its cmfb_dda, the servos of both pairs, the gate-shift
+resistors and sinks, and their 0.2 pF bypass capacitors, in 10808 µm² (`signoff run
+signoff/mgtr_gm.toml`). The cell holds no self-bias branch and no start-up path, because both
+servos are fed from bias_mirror and have no zero-current state. Transconductor layout describes
+the floorplan.
 
 ## Changes from the published circuit
 
@@ -280,8 +295,8 @@ The filter follows the hybrid tracking low-pass filter of "Highly linear low-pas
 with self-biasing transconductor for digital TV tuner" (International Journal of Electronics),
 Section 4, with its RC pole, its Gm-C biquad and its MGTR transconductor of Section 4.1. That
 circuit was simulated in a 90 nm process at 1.2 V, with 16 mS in every transconductor and
-18 mA of supply current (Sections 4 and 5, Tables 2 and 3). Three changes carry it to SKY130
-at 1.8 V.
+18 mA of supply current (Sections 4 and 5, Tables 2 and 3). The changes below carry it to
+SKY130 at 1.8 V.
 
 ### Fully differential output
 
@@ -290,73 +305,101 @@ the output are differential, so that noise coupled from the neighbouring digital
 as common mode and the mixer's differential input rejects it. The supply rejection itself has
 no row in the specification and was not simulated.
 
-A differential node needs a common-mode loop, and this one is harder than usual because the
-pseudo-differential ST and the triode tail pass common mode with nearly the full Gm. Node A,
-Gm2, the output and Gfb then form a regenerative common-mode loop of +23.8 dB at ss_cold when
-the load gates are held. The two cells on a node share one vctl route, so each node has a
-single loop with two DDAs. The fast part of that loop is the capacitors from the node to its
-load gates (1.25 pF per side at node A, 1.7 pF at the output), and a cross-node canceller
-mirrors each node's common mode onto the other node's load gates. With the loops closed, the
-regenerative loop falls to -63 dB at DC (Design notes, Regenerative common mode between the two
-nodes and Common-mode loops).
+A differential node needs a common-mode loop. Above the bandwidth of the main-pair servo the
+triode tail passes common mode, and each cell inverts it, so node A, Gm2, the output and Gfb
+form a regenerative common-mode loop (Design notes, Regenerative common mode between the two
+nodes). The two cells on a node share one vctl route, so each node has a single loop with two
+DDAs. The fast part of that loop is the capacitors from the node to its load gates (1.25 pF per
+side at node A, 1.7 pF at the output).
+
+An earlier version of this filter also mirrored each node's common mode onto the other node's
+load gates through a cross-node canceller. It was removed, because with the near-threshold
+secondary pair the two loops hold both nodes without it at every locked corner, and its
+0.67 mA went to the main pairs (Design notes, Noise at ss_hot). Its mirror error had also
+pushed node A out of the 50 mV window in a mismatch sample (Design notes, im3_mismatch and the
+canceller's mirror error).
 
 ### Bias and overdrive reset for 1.8 V devices
 
 At 1.62 V and -20 C, the lvt threshold with body effect is near 0.53 V, and the stack of tail,
 main pair, node swing and loads has to close within the supply. The main pair's overdrive was
 reduced, and vcm is taken from a replica of the main pair in bias_mirror, so the common mode
-follows the lvt threshold (see Operating point). The main pair (6 × 5.18/0.31 µm
-lvt) is degenerated by 324 Ω per side into a shared tail that runs in triode, and the tail's
-gate is servoed by a 1/16 replica of one main-pair half on the cell's own input common mode.
-The ST (4 × 4.3/0.45 µm lvt) runs through its CT in deep triode, and the CT gate comes from
-the self-bias branch on the same input common mode. Each cell gives about 5 mS for 2.7 mA at
-tt on its DC sweep (Design notes, The transconductor on its DC sweep), against 16 mS in the
-published cell.
+follows the lvt threshold (see Operating point). Each half of the main pair is 22 fingers of
+5.18/0.31 µm lvt, degenerated by 95 Ω of res_high_po (four strips) into a tail shared by both
+halves. The tail runs in triode, so that the pair carries the peaks beyond its idle current
+instead of steering. A 1/32 replica of one half on the cell's own input common mode, fed from
+bias_mirror, sets the tail's gate, so the main pair's current follows the mirror at every
+corner and input common mode. Each cell gives 5.80 mS at tt and 4.98 to 6.53 mS over the five
+corners on its DC sweep (`make cell-sweep`, extracted core), against 16 mS in the published
+cell. The degeneration is lighter than the cell's own IM3 budget asks, because the noise row at
+ss_hot needs the Gm per milliampere (Design notes, The present cell).
 
-Each self-biased branch has a start-up path. bias_mirror has no cascode on its pmos reference
-branch, because the start-up bench found it resting at zero current with one. At this bias the
-ST compresses like the main pair instead of cancelling its third-order term, so the cell is
-linear because of its degeneration and not because of the MGTR technique (see Not yet met).
+bias_mirror has no cascode on its pmos reference branch, because the start-up bench found it
+resting at zero current with one.
+
+### Main-pair servo below the two-tone beat
+
+The servo's output (vtg) reaches the main tail's gate (tgm) through 200 kΩ, which with the
+tail's gate capacitance places a pole near 0.5 MHz, a decade below the 5 MHz beat of the
+specification's two tones. A servo that follows the input's common mode at the beat keeps Gd
+and Gfb from damping the output's common mode, and that common mode then modulates their Gm.
+With the tail's gate on vtg directly, holding the secondary pair off raised IM3 by only 1.5 dB
+at tt, against the 4 dB of the technique row (Design notes, Technique row and the two-tone
+beat).
+
+### Secondary pair on a shifted gate
+
+In the cell of Section 4.1 the secondary transistors take their gates from the inputs, and a
+self-biasing branch sets the control transistors. Here the ST is a pair of 6/0.15 µm
+regular-threshold nfets near threshold, about 7 µA per side at tt, where its g3 is positive.
+With its gate on the input's 0.93 V common mode, the CT would have to drop 0.2 to 0.3 V, the
+difference between that common mode and the pair's gate-source voltage near threshold. A
+triode device that drops this much at a few microamps degenerates the pair until its g3 turns
+negative (Design notes, A near-threshold pair cannot sit on the input's common mode).
+
+The ST gates (g1, g2) are therefore shifted about 0.3 V below the inputs over 5.1 kΩ by sinks,
+and 0.2 pF across each resistor keeps the shift flat to the tones. A second servo sets the
+sinks' gate (vls). It holds a full-size replica of one ST half on the gates' common mode (gcm)
+against a 5 µA reference through a pfet mirror, so the pair's idle current follows the
+replica's at every corner and input common mode. The CT (4/0.15 µm) then runs in triode at
+about 150 Ω with its gates (vct) held at vdd by a weak pfet. On the cell's DC sweep (`make
+cell-sweep`, extracted core) the ST alone has a g3 of +0.30 to +1.25 mS/V², positive at every
+corner and common mode, and the cell's g3 is 0.14 to 0.80 of the main pair's.
+
+The self-biasing branch of the published cell is not used. Both servos are fed from
+bias_mirror and have no zero-current state, so the cell needs no start-up path.
 
 ### Capacitors rescaled around SKY130 parasitics
 
 The capacitors scale with Gm. The published filter uses 19 and 36 pF on its integrators at
-100 MHz (Table 2). Here the 100 MHz code at tt (code 14) gives about 5.7 pF at node A and
-10.2 pF at the output per side, the latter including the 1 pF mixer load, and 10.3 pF per side
+100 MHz (Table 2). Here the 100 MHz code at tt (code 16) gives about 6.3 pF at node A and
+11.6 pF at the output per side, the latter including the 1 pF mixer load, and 11.2 pF per side
 at the pole behind 150 Ω. These follow from Cu·(N0 + k) with the N0 that the node_caps bench
-reads at the operating point (Design notes, Fixed part of the banks), and the fixed part of
-each bank was set from the same bench. At the output, the mixer load, the cells and the
-node-to-gate capacitors already give about 4.2 pF per side, so that bank holds only 0.3 units
-of fixed MIM. N0 of at least 8.5 keeps the nearest code within 6 % of any target, and code 0
-must stay above 154.5 MHz at ss_cold. The present N0 of 10.1 to 10.5 gives code 0 at 210 MHz
-at ss_cold. The published tuning range is 50 to 200 MHz (Table 3), and this filter covers 50
-to 150 MHz at every corner.
+reads at the operating point (the model bench of `make signoff`, extracted core), and the
+fixed part of each bank was set from the same bench (Design notes, Fixed part of the banks). At
+the output, the mixer load, the cells and the node-to-gate capacitors already give most of the
+4.9 pF fixed part per side, so that bank holds only 0.3 units of fixed MIM. N0 of at least 8.5
+keeps the nearest code within 6 % of any target, and code 0 must stay above 154.5 MHz at
+ss_cold. The present N0 gives code 0 at 208.7 MHz at ss_cold. The published tuning range is
+50 to 200 MHz (Table 3), and this filter covers 50 to 150 MHz at every corner.
 
 ## Not yet met
 
-Each binding row and part below stands on the pending list that `signoff run` prints, and the
-design notes keep its cause and the attempts made.
+Every locked row is met at each corner that judges it, and both configurations end SIGNOFF
+PASS. The pending list that `make signoff` prints holds two items, and the design notes keep
+their causes and the attempts made.
 
-- The technique row is missed. With the secondary pair held off and the copy recoded to the
-  same cutoff, IM3 is only 1.70 dB worse at tt on the extracted core, against the 4 dB of the
-  specification. A bias at which the ST expands was found, but it needs about 24 mW and gives
-  10.7 nV/rtHz. The behavioural model shows that the filter's IM3 is set as much by the common
-  mode of the nodes at the 5 MHz beat as by the cells' own third-order term (Behavioural model,
-  The common-mode path). A stronger common-mode loop at that beat met the row (4.09 dB) and
-  lowered IM3 by 3 dB at every corner, but it takes the model's agreement out of its limit at
-  ss_cold (3.14 dB against 3 dB), so it is not in this release (Design notes, A stronger loop
-  at the beat).
-- The mismatch row has no figure. In the tracker run above, seven of the eight samples at tt
-  give -36.2 to -41.8 dBc, and sample 6 is voided by the operating-point check because a filter
-  node sits more than 50 mV from vcm (51.2 mV at node A in the design notes). The cause is
-  the mismatch of the cross-node canceller's pfet mirror, which outranges the DDAs' second
-  stages.
-- Two crossings, run once on the schematic, miss their rows. IM3 is -33.8 dBc at ss_cold with
-  low resistors and capacitors, and start-up takes 2.006 µs at ss, 1.98 V and -20 C.
+- The corner crossings have not been run on the present cell. Their last run, on the previous
+  cell's schematic, missed IM3 at ss_cold with low resistors and capacitors, now the locked
+  corner ss_cold_rlow, and start-up by 6 ns at ss, 1.98 V and -20 C.
+- The cell's own budget on its DC sweep is missed (`make cell-sweep`, extracted core). Its
+  static IM3 is -42.6 / -36.8 dBc at 0.22 / 0.27 V per tone at tt and -37.0 / -31.4 dBc at
+  ss_cold_rlow against -44 / -40 dBc, and the ratio of its g3 to the main pair's is 0.80 at
+  ff_hot and 0.51 at ss_hot against 0.5. The filter's im3 row holds with 4.5 dB to spare at
+  every corner.
 
-The stretch rows, which gate nothing, are missed as well. IM3 at tt is -39.84 dBc against
--40 dBc, and the passband ripple reaches 1.36 dB at ss_cold against 0.5 dB, because the RC pole
-and the biquad do not track over the corners.
+Of the stretch rows, which gate nothing, IM3 at tt is met and the passband ripple is missed at
+every corner, because the RC pole and the biquad do not track over the corners.
 
 The capacitor banks, the RC pole and bias_mirror are not drawn, so their figures come from
 schematics with estimated wire loads. No testbench measures supply rejection or the response

@@ -2,8 +2,8 @@
 
 One mgtr_gm is drawn flat with its cmfb_dda and the servos of both pairs, from SKY130 layers,
 by `layout/mgtr_gm.py` (klayout.db). `make gds` writes `build/gds/mgtr_gm.gds`, which is never
-committed, and `make plot` renders the picture below from it. The cell is 60.9 um wide and
-160.2 um tall (9760 um²).
+committed, and `make plot` renders the picture below from it. The cell is 64.5 um wide and
+167.5 um tall (10808 um², as `signoff run signoff/mgtr_gm.toml` records it).
 
 ![mgtr_gm layout](mgtr_gm_layout.png)
 
@@ -20,10 +20,10 @@ capacitors in a row of their own above them. Rows are listed from the bottom up.
 | 5 | nfet | main pair xmt1 and xmt2 (lvt), a quarter of the tail xmtail on each side, main-pair replica xtr and xmr at the right end | ABBA between dummies, 6 fingers to a unit |
 | 6 | nfet | main pair, a quarter of the tail on each side | BAAB between dummies, 5 fingers to a unit |
 | 7 | res | level-shift resistors xrsp and xrsn, gate common-mode resistors xrgp and xrgn | xrsp and xrsn side by side, then xrgp and xrgn side by side with their gcm ends together |
-| 8 to 11 | pfet | loads xml1 and xml2 | ABBA and BAAB in turn, 8 fingers to a unit, dummies at the row ends |
+| 8 to 11 | pfet | loads xml1 and xml2 | ABBA and BAAB in turn, 6 fingers to a unit, dummies at the row ends |
 | 12 | pfet | xpct, servo mirror xpd and xpm, xpmr, DDA second-stage pfet xm3 | xpd and xpm share vdd |
 | 13 to 15 | pfet | DDA mirror pfets xp1, xp2, xp2n, xp1n, xp1o and xp2w (1 x 1 um units) | xp1 and xp2 side by side in every row with the same finger count, each row mirrored about its middle |
-| 16 | res | load degeneration xrlp and xrln | ABBA |
+| 16 | res | load degeneration xrlp and xrln, main tail's gate resistor xrtg | xrlp and xrln as ABBA, xrtg at the right end |
 | 17 | MIM | bypass capacitors xcsp and xcsn, vls capacitor xcls, DDA integrating capacitor xcw | |
 
 Every finger has the width and length that the schematic gives, and the finger count is the
@@ -69,8 +69,9 @@ The labels are text on metal 3 (70/5), on the trunks.
 | label | net |
 |---|---|
 | inp, inn, outp, outn, vctl, vfb, vbn, vbp, vcm, vdd, vss | the ports of mgtr_gm |
-| vct | gate of the control transistors xct1 and xct2 |
-| vtg | tail gate, set by the main-pair servo |
+| vct | gates of the control transistors xct1 and xct2 and of xcr, held at vdd by xpct (the technique copy ties it to vss) |
+| vtg | output of the main-pair servo, on the gate of its replica tail xtr |
+| tgm | gate of the main tail xmtail, vtg behind xrtg |
 | tail | common end of the main pair's degeneration resistors |
 | sp, sn | sources of the main pair |
 | smr | source of the servo replica xmr |
@@ -78,8 +79,10 @@ The labels are text on metal 3 (70/5), on the trunks.
 | gcm | common mode of g1 and g2, on the gate of the replica xsr |
 | vls | gate of the sinks xskp and xskn, set by the secondary-pair servo |
 
-The filter's operating-point checks read vct, sp, sn, smr and vtg of the extracted core, the
-start-up benches read vls, and the cell's dc bench reads tail, so these labels must stay.
+The filter's operating-point checks read vtg, vls, vct, sp, sn and smr of the extracted core,
+the start-up benches follow vls, and the cell's DC bench reads tail and holds vct and vtg at vss
+for its runs of each pair alone, so these labels must stay. tgm, g1, g2 and gcm are labelled
+for probing.
 
 ## Redrawing after a change
 
@@ -107,14 +110,14 @@ odd unit is turned so that it shares a diffusion with its neighbour. A resistor 
 node at the lower end, unless its units are written `-name` (xrdp, xrdn, xrlp, xrln and
 xrgn), which puts the second node there. `ROWS` changes only when a device is added, removed or
 moved, or when the loads need another number of rows (a load row holds about 44 fingers at the
-present width, and four rows give every unit of the loads 8). The capacitors need no entry in
+present width, and four rows give every unit of the loads 6). The capacitors need no entry in
 `ROWS`.
 
 A resistor longer than 5 um is folded into equal strips in series, joined in li at alternate
 ends (xri1 and xri2 are four strips of 5 um, xr3 seven of 4.855 um, the DDA's xrsp and xrsn ten
-of 5 um, xrgp and xrgn thirty of 5 um). Magic needs a res_high_po body of at least 0.35 um
-between the contact regions, which is 0.51 um of drawn length, so a shorter resistor is drawn
-at 0.51 um and the script prints its name. LVS compares resistor lengths within 1 %, so the
+of 5 um, xrgp and xrgn thirty of 5 um, xrtg forty-four of 4.91 um). Magic needs a res_high_po
+body of at least 0.35 um between the contact regions, which is 0.51 um of drawn length, so a
+shorter resistor is drawn at 0.51 um and the script prints its name. LVS compares resistor lengths within 1 %, so the
 schematic must give such a resistor l = 0.51 um.
 
 The script stops when a device of the schematic is missing from `ROWS`, when `ROWS` names a
@@ -130,21 +133,20 @@ and the kit's KLayout deck, netgen matches the extracted netlist to `design/mgtr
 `design/cmfb_dda.spice`, and Magic extracts wiring capacitance only. cmfb_dda is listed with an
 empty layout, because the LVS of mgtr_gm takes its subcircuit from that schematic.
 
-DRC was clean, LVS matched 54 devices and 11 ports, and 1652 fF of wiring were extracted.
+In the last `make signoff` DRC was clean, LVS matched 55 devices and 11 ports, and 1530 fF of wiring were extracted.
 
 The start-up bench (`benches/cell_startup.sp`) ramps the supply from zero to its corner value in
 10 us with one drawn cell, connected as the damping cell and loaded with 1 pF per side, and a
 schematic bias_mirror. It prints `settle_us`, the time after the supply passes 1.62 V at which
-the output common mode and vct are within 10 mV of their final values, and zero when they have
+the output common mode and vls are within 10 mV of their final values, and zero when they have
 settled by then. It prints no figure when the run ends with the output common mode more than
-50 mV from vcm, vct below 0.3 V, or vcm or vct more than 10 mV from the operating point at full
-supply. The offset bench is the one that the filter's configuration also runs.
+50 mV from vcm, vls below 0.3 V, or vcm or vls more than 10 mV from the operating point at full
+supply. The row's wording names vct, but the present cell holds vct at the supply through
+xpct, so the bench follows vls, the output of the secondary-pair servo, in its place. The
+offset bench is the one that the filter's configuration also runs. The last `make signoff`
+gives:
 
-| row | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| startup, settle_us (at most 2 us), extracted | 1.27 | 1.84 | 1.84 |
-| startup, settle_us, schematic | 1.02 | 1.46 | 1.40 |
-| offset, 3 sigma about the mean over 30 samples (reported) | -8.56 to 6.86 mV | | |
-
-The extracted wiring slows the start-up by 0.25 to 0.45 us, which leaves about 0.16 us of
-margin at ss_cold and ff_hot.
+| row, extracted core | tt | ss_cold | ff_hot | ss_hot | ss_cold_rlow |
+|---|---|---|---|---|---|
+| startup, settle_us (at most 2 us) | 0 | 0.94 | 1.50 | 0.05 | 0.40 |
+| offset, 3 sigma about the mean over 30 samples (reported) | -6.58 to 6.81 mV | | | | |

@@ -28,9 +28,9 @@ H(s) = vout/vs = G1·[M⁻¹]out,pole. The cutoff of a code is the last falling 
 
 Each transconductor is the polynomial i = g0 + g1·v + g2·v² + g3·v³, fitted by least squares
 to the cell's DC sweep over the span that its own input covers, the two-tone peak |V1| + |V2|
-from the linear solution. Gm1 sees about 0.38 V, Gfb and Gd 0.40 V and Gm2 0.51 V at −12 dBm
-and tt. The fit's rms residual is printed (0.40 µA over ±0.51 V at tt). A single fit over
-±0.54 V would overstate g3 by 8 % at the Gm1 swing, which is why each cell gets its own span.
+from the linear solution. The fitted g3 depends on the span, so each cell gets its own. The
+model bench prints the widest span and the rms residual of its fit (±0.48 V and 2.74 µA at tt
+on the present cell).
 
 IM3 is the third-order Volterra term. Each cell's input phasors V1, V2 at f1 and f2 give a
 current (3/4)·g3·V1²·V2* at 2f1 − f2, which reaches the output through [M⁻¹]out,node of the node
@@ -41,19 +41,21 @@ f1 and the upper product against f2, as the twotone bench reads it.
 
 ## The common-mode path
 
-The secondary pairs are pseudo-differential, so a cell puts out a common-mode current
-h2·v² per side as well as its differential current, and its g1 follows its input common mode
-with a slope dg1/dvcm. The common-mode current at 2f1 and at f1 − f2 raises a common-mode
-voltage at node A and at the output, through the common-mode impedances of the filter with
-every common-mode loop closed. That voltage moves the g1 of the cells whose inputs sit on the
+The secondary pairs are pseudo-differential and the main pair's tail runs in triode, so a
+cell puts out a common-mode current h2·v² per side as well as its differential current, and
+its g1 follows its input common mode with a slope dg1/dvcm. The common-mode current at 2f1 and
+at f1 − f2 raises a common-mode voltage at node A and at the output, through the common-mode
+impedances of the filter with every common-mode loop closed. That voltage moves the g1 of the cells whose inputs sit on the
 node (Gm2 on node A, Gfb and Gd on the output), which mixes with the tones into
 
     I(2f1 − f2) = (1/2)·(dg1/dvcm)·[Vcm(2f1)·V2* + Vcm(f1 − f2)·V1]
 
-at each cell. At tt, with about 220 Ω of common-mode impedance per side at node A at 5 MHz
-and 300 Ω near 95 MHz, this term is larger than the cells' own g3, and leaving it out makes the
-model 6 to 7 dB optimistic at every corner (table below). Most of it comes from the beat at
-f2 − f1, where the common-mode loops still leave a few hundred ohms.
+at each cell. On the previous cell, whose g1 moved by 5.6 mS/V with its input common mode at
+tt, this term was larger than the cells' own g3, and leaving it out made the model 6 to 7 dB
+optimistic at every corner. Most of it came from the beat at f2 − f1, where the common-mode
+loops still leave a few hundred ohms. In the present cell both servos follow the input common
+mode (the shift servo through the common mode of the secondary gates), and on the DC sweeps,
+where they settle, g1 moves by only 0.27 to 0.68 mS/V over the corners. The term then changes the model's IM3 by less than 0.1 dB (table below).
 
 ## Parameters
 
@@ -77,23 +79,27 @@ the transistors' two-tone run, which the bench makes only to compare.
 
 From `make signoff` (`signoff run signoff/tracker.toml`, row model_im3), extracted core. The
 model picks its own 100 MHz code from its cutoffs, and the twotone bench picks its code by the
-AC search.
+AC search. The row is met at every corner.
 
 | corner | model code | twotone code | model IM3 | without the common-mode path | transistors | im3_err_db | model noise at 10 MHz | noise row |
 |---|---|---|---|---|---|---|---|---|
-| tt | 15 | 14 | -38.99 dBc | -45.70 dBc | -39.84 dBc | 0.85 | 6.85 nV/rtHz | 7.02 |
-| ss_cold | 12 | 11 | -39.69 dBc | -46.80 dBc | -40.95 dBc | 1.26 | 6.33 nV/rtHz | 6.28 |
-| ff_hot | 17 | 17 | -38.50 dBc | -44.44 dBc | -38.49 dBc | 0.003 | 7.00 nV/rtHz | 7.94 |
+| tt | 17 | 16 | -45.04 dBc | -45.07 dBc | -45.36 dBc | 0.32 | 5.00 nV/rtHz | 6.21 |
+| ss_cold | 12 | 11 | -48.24 dBc | -48.31 dBc | -46.48 dBc | 1.77 | 5.37 nV/rtHz | 5.96 |
+| ff_hot | 22 | 21 | -42.18 dBc | -42.18 dBc | -42.79 dBc | 0.61 | 4.42 nV/rtHz | 6.54 |
+| ss_hot | 10 | 9 | -47.43 dBc | -47.48 dBc | -45.31 dBc | 2.12 | 6.06 nV/rtHz | 7.31 |
+| ss_cold_rlow | 24 | 23 | -39.55 dBc | -39.61 dBc | -38.51 dBc | 1.04 | 4.74 nV/rtHz | 5.30 |
 
-The model's cutoff runs 1 to 2 % above the transistors' (102.3 against 101.0 MHz at code 14,
-tt), so at tt and ss_cold it takes the next code. Its noise is 12 % low at ff_hot. The cell
-noise bench gives each cell its own bias_mirror, while the filter shares one among four
-cells, and the cancellers and the node-to-gate capacitors of the top level are not in the
-cell bench. The noise row is judged on the transistors alone.
+The model's cutoff runs about 3 % above the transistors' (98.6 MHz from the model against
+95.6 MHz on the tracking bench at code 17, tt), so it takes the next code at every corner. Its
+noise is 10 to 32 % low, most at ff_hot. The cell noise bench gives each cell its own
+bias_mirror, while the filter shares one among four cells, and the node-to-gate capacitors of
+the top level are not in the cell bench. The noise row is judged on the transistors alone.
 
 ## Curves
 
 The curve targets read the parameters of the last `make signoff` (build/signoff/tracker/spec/model).
+The pictures and the tables of this section were made on the previous cell and have not been
+redrawn on the present one.
 
 `make im3-levels` reruns the twotone bench at tt at −24, −18, −15, −12, −9 and −6 dBm per tone
 (`python3 -m model.levels`), and `make iip3` draws doc/model_im3.png from the model at tt with
@@ -129,6 +135,8 @@ No curve target failed in this run.
 The Volterra series stops at third order. A time-domain run of the same network with cubic
 cells (tests/test_model.py) agrees within 0.07 dB at −66 dBc, and reads 0.7 dB higher than the
 series at −46 dBc, where fifth-order regrowth through the loop begins to count. Mismatch
-between the four cells and the banks' own nonlinearity (R19, 28 dB below the row) are not
-modelled, and the cells' g1 is taken at DC, so the cell's own phase at f0 shows only through
-the cutoff error above.
+between the four cells and the banks' own nonlinearity (Design review, R19, 48 dB below the
+row) are not modelled, and the cells' g1 is taken at DC, so the cell's own phase at f0 shows
+only through the cutoff error above. dg1/dvcm is taken from DC sweeps, in which both servos of the cell
+settle. At the beat the main tail's gate is held by its 200 kΩ filter (about 0.5 MHz), so the
+slope that the cells see there is not the one that the model carries.
