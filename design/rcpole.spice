@@ -7,7 +7,7 @@ xrp inp rcp vss sky130_fd_pr__res_high_po w=5.73 l=4.01 m=2
 xrn inn rcn vss sky130_fd_pr__res_high_po w=5.73 l=4.01 m=2
 
 * shunt bank, 0.42 pf unit
-* nfix = 8.34 brings n0 to 10.5 units at tt with the gm1 input and wires on rcp and rcn
+* nfix = 8.34 brings n0 to 10.7 units at tt with the gm1 input and wires on rcp and rcn
 xbank rcp rcn code0 code1 code2 code3 code4 code5 vss capbank6 wu={wu} lu={lu} nfix={nfix} wsw={wsw}
 
 .ends rcpole
