@@ -83,8 +83,7 @@ on its DC sweep (`make cell-sweep`, extracted core) is missed as well. Its stati
 -42.6 / -36.8 dBc at 0.22 / 0.27 V per tone at tt and -37.0 / -31.4 dBc at ss_cold_rlow
 against -44 / -40 dBc, and its g3_ratio is 0.80 at ff_hot and 0.51 at ss_hot against 0.5.
 The Design review also keeps two findings whose rebuild is still to come (R21, the two
-integrating DDAs on one node, and R23, the DDA's structure). The response picture and the
-model's curves in the Datasheet were drawn on the previous cell and have not been redrawn.
+integrating DDAs on one node, and R23, the DDA's structure).
 
 The Design notes keep each failure with its cause and fix, and the Design review keeps the
 review findings with the runs that cover them (both in doc/). The layout is described in

@@ -242,9 +242,8 @@ folders that the last `make signoff` left under build/signoff.
 
 ## Curves
 
-The curves below were drawn on the previous transconductor and have not been redrawn on the
-present one. Each caption says what the curve shows and then gives the present cell's figures
-from `make signoff` (extracted core).
+The curves below come from `make response` and from `make im3-levels iip3 cutoff-curve
+noise-curve` after the last `make signoff`, on the extracted core.
 
 ![response](response.png)
 
@@ -254,16 +253,15 @@ the extracted mgtr_gm core and the other blocks as schematics. The response benc
 each target, and writes its response from 1 MHz to 2 GHz. `make response` runs it at each corner
 through `signoff sim` on a configuration outside CI (doc/tools/curves.toml) and draws the
 figure with `python3 doc/tools/response.py`. The gain is taken from the source's open-circuit
-voltage. The figure shows codes 40, 14 and 6 at tt, and the present cell's codes are those of
-the code table above.
+voltage. The figure shows codes 44, 16 and 7 at tt, 34, 11 and 4 at ss_cold, and 55, 21 and 10
+at ff_hot.
 
 ![model IM3](model_im3.png)
 
 IM3 against tone level at tt from the behavioural model, with the twotone bench's points
-(`make im3-levels iip3`, extracted core). On the previous cell the model's IIP3 was 7.5 dBm at
--12 dBm per tone, and IM3 reached the -34 dBc limit near -9.7 dBm per tone. On the present cell
-the model bench gives -45.0 dBc from the model at -12 dBm per tone at tt, against -45.4 dBc from
-the transistors.
+(`make im3-levels iip3`, extracted core). The model's IIP3 is 10.5 dBm at -12 dBm per tone,
+where it gives -45.0 dBc against the transistors' -45.4 dBc, and the transistors reach the
+-34 dBc limit between -9 and -8.6 dBm per tone (-35.3 dBc at -9 dBm).
 
 ![model cutoff](model_cutoff.png)
 

@@ -98,8 +98,7 @@ the top level are not in the cell bench. The noise row is judged on the transist
 ## Curves
 
 The curve targets read the parameters of the last `make signoff` (build/signoff/tracker/spec/model).
-The pictures and the tables of this section were made on the previous cell and have not been
-redrawn on the present one.
+The tables below were printed by those targets after the last `make signoff` (extracted core).
 
 `make im3-levels` reruns the twotone bench at tt at −24, −18, −15, −12, −9 and −6 dBm per tone
 (`python3 -m model.levels`), and `make iip3` draws doc/model_im3.png from the model at tt with
@@ -107,26 +106,26 @@ those points on it:
 
 | dBm per tone | −24 | −18 | −15 | −12 | −9 | −6 |
 |---|---|---|---|---|---|---|
-| model IM3 (dBc) | −63.5 | −51.4 | −45.3 | −39.0 | −32.5 | −26.1 |
-| model IIP3 (dBm) | 7.7 | 7.7 | 7.6 | 7.5 | 7.2 | 7.1 |
-| transistors IM3 (dBc) | −65.1 | −52.8 | −46.5 | −39.8 | −32.7 | −27.6 |
+| model IM3 (dBc) | −77.6 | −62.8 | −54.3 | −45.0 | −35.8 | −29.5 |
+| model IIP3 (dBm) | 14.8 | 13.4 | 12.1 | 10.5 | 8.9 | 8.8 |
+| transistors IM3 (dBc) | −73.9 | −60.9 | −53.7 | −45.4 | −35.3 | −25.6 |
 
 `make cutoff-curve` draws doc/model_cutoff.png from the three corners:
 
 | corner | code 0 (MHz) | code 63 (MHz) | codes for 50 / 100 / 150 MHz | worst error of those codes |
 |---|---|---|---|---|
-| tt | 231.7 | 35.0 | 40 / 15 / 6 | 1.59 % |
-| ss_cold | 207.8 | 31.3 | 34 / 12 / 4 | 1.72 % |
-| ff_hot | 251.6 | 38.9 | 46 / 17 / 8 | 1.52 % |
+| tt | 252.7 | 38.0 | 45 / 17 / 7 | 2.38 % |
+| ss_cold | 212.4 | 31.8 | 35 / 12 / 4 | 2.76 % |
+| ff_hot | 298.2 | 45.5 | 56 / 22 / 11 | 0.52 % |
 
 `make noise-curve` draws doc/model_noise.png, the output and input-referred noise from 1 to
 300 MHz:
 
 | corner | code | output noise at 10 MHz | input-referred at 10 MHz | share of R1 |
 |---|---|---|---|---|
-| tt | 15 | 6.37 nV/rtHz | 6.85 nV/rtHz | 10 % |
-| ss_cold | 12 | 5.85 nV/rtHz | 6.33 nV/rtHz | 11 % |
-| ff_hot | 17 | 6.50 nV/rtHz | 7.00 nV/rtHz | 10 % |
+| tt | 17 | 4.57 nV/rtHz | 5.00 nV/rtHz | 19 % |
+| ss_cold | 12 | 4.90 nV/rtHz | 5.37 nV/rtHz | 16 % |
+| ff_hot | 22 | 4.00 nV/rtHz | 4.42 nV/rtHz | 26 % |
 
 No curve target failed in this run.
 
