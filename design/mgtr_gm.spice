@@ -10,7 +10,7 @@ xrdp sp tail vss sky130_fd_pr__res_high_po w=2.85 l=2.08 m=4
 xrdn sn tail vss sky130_fd_pr__res_high_po w=2.85 l=2.08 m=4
 
 * tail, in triode, so that the pair can carry the peaks beyond its idle current;
-* its gate is the replica's vtg low-passed by xptg below
+* its gate is the replica's vtg low-passed by xrtg below
 xmtail tail tgm vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=0.73 as=0.73 pd=10.58 ps=10.58 mult=64 m=64
 
 * secondary pair near threshold, regular vt, its gate shifted about 0.3 v below
@@ -46,8 +46,8 @@ xnref vls vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.
 xcls vls vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 m=1
 
 * loads, all on vctl so that the common-mode loop has the range to pull a node out of
-* a low state; 0.5 um long so that vctl carries a quarter of the gate capacitance
-* and the loop holds the output's common mode at the 5 mhz beat
+* a low state; 0.5 um long so that vctl carries about a third of the gate capacitance
+* of 1 um loads and the loop holds the output's common mode at the 5 mhz beat
 xml1 outp vctl lp vdd sky130_fd_pr__pfet_01v8 w=4.94 l=0.5 ad=0.72 as=0.72 pd=10.46 ps=10.46 mult=48 m=48
 xml2 outn vctl ln vdd sky130_fd_pr__pfet_01v8 w=4.94 l=0.5 ad=0.72 as=0.72 pd=10.46 ps=10.46 mult=48 m=48
 xrlp vdd lp vss sky130_fd_pr__res_high_po w=5.73 l=0.51 mult=2 m=2
