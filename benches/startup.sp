@@ -17,17 +17,17 @@ set idd_op = "$&idd_op"
 let vcm_op = v(vcm)
 let cma_op = (v(xdut.ap) + v(xdut.an))/2
 let cmb_op = (v(outp) + v(outn))/2
-let ct1_op = v(xdut.xgm1.vls)
-let ct2_op = v(xdut.xgfb.vls)
-let ct3_op = v(xdut.xgm2.vls)
-let ct4_op = v(xdut.xgd.vls)
+let ls1_op = v(xdut.xgm1.vls)
+let ls2_op = v(xdut.xgfb.vls)
+let ls3_op = v(xdut.xgm2.vls)
+let ls4_op = v(xdut.xgd.vls)
 set vcm_op = "$&vcm_op"
 set cma_op = "$&cma_op"
 set cmb_op = "$&cmb_op"
-set ct1_op = "$&ct1_op"
-set ct2_op = "$&ct2_op"
-set ct3_op = "$&ct3_op"
-set ct4_op = "$&ct4_op"
+set ls1_op = "$&ls1_op"
+set ls2_op = "$&ls2_op"
+set ls3_op = "$&ls3_op"
+set ls4_op = "$&ls4_op"
 set t0 = "$&tzero"
 let supply = @vsup[dc]
 set supply = "$&supply"
@@ -50,17 +50,17 @@ foreach code 0 63
   tran 2n $tstop 0 2n
   let cmb = (v(outp) + v(outn))/2
   let cma = (v(xdut.ap) + v(xdut.an))/2
-  let ct1 = v(xdut.xgm1.vls)
-  let ct2 = v(xdut.xgfb.vls)
-  let ct3 = v(xdut.xgm2.vls)
-  let ct4 = v(xdut.xgd.vls)
+  let ls1 = v(xdut.xgm1.vls)
+  let ls2 = v(xdut.xgfb.vls)
+  let ls3 = v(xdut.xgm2.vls)
+  let ls4 = v(xdut.xgd.vls)
   meas tran cmb_end find cmb at=$tfinal
   meas tran cma_end find cma at=$tfinal
   meas tran vcm_end find v(vcm) at=$tfinal
-  meas tran ct1_end find ct1 at=$tfinal
-  meas tran ct2_end find ct2 at=$tfinal
-  meas tran ct3_end find ct3 at=$tfinal
-  meas tran ct4_end find ct4 at=$tfinal
+  meas tran ls1_end find ls1 at=$tfinal
+  meas tran ls2_end find ls2 at=$tfinal
+  meas tran ls3_end find ls3 at=$tfinal
+  meas tran ls4_end find ls4 at=$tfinal
 
   * the final state must be the operating point, not a stable wrong one:
   * both nodes near vcm, and vcm, every servo and the supply current as the
@@ -69,10 +69,10 @@ foreach code 0 63
   if abs(cma_end - vcm_end) > 0.05 or abs(cmb_end - vcm_end) > 0.05
     let off_state = 1
   end
-  if abs(vcm_end - $vcm_op) > 0.01 or abs(ct1_end - $ct1_op) > 0.01 or abs(ct2_end - $ct2_op) > 0.01
+  if abs(vcm_end - $vcm_op) > 0.01 or abs(ls1_end - $ls1_op) > 0.01 or abs(ls2_end - $ls2_op) > 0.01
     let off_state = 1
   end
-  if abs(ct3_end - $ct3_op) > 0.01 or abs(ct4_end - $ct4_op) > 0.01 or ct1_end < 0.3
+  if abs(ls3_end - $ls3_op) > 0.01 or abs(ls4_end - $ls4_op) > 0.01 or ls1_end < 0.3
     let off_state = 1
   end
   meas tran iavg avg i(vsup) from=$tfinal to=$tstop
@@ -80,22 +80,22 @@ foreach code 0 63
     let off_state = 1
   end
   if off_state > 0
-    echo "Error: code $code ends away from the operating point: node a $&cma_end, output $&cmb_end, vcm $&vcm_end, vls $&ct1_end $&ct2_end $&ct3_end $&ct4_end, supply $&iavg A against $idd_op"
+    echo "Error: code $code ends away from the operating point: node a $&cma_end, output $&cmb_end, vcm $&vcm_end, vls $&ls1_end $&ls2_end $&ls3_end $&ls4_end, supply $&iavg A against $idd_op"
   end
 
   * settling: the last time each signal is more than 10 mv from its final value
   let dev = abs(cmb - cmb_end)
   meas tran ts_cmb when dev=0.01 cross=last
-  let dev = abs(ct1 - ct1_end)
-  meas tran ts_ct1 when dev=0.01 cross=last
-  let dev = abs(ct2 - ct2_end)
-  meas tran ts_ct2 when dev=0.01 cross=last
-  let dev = abs(ct3 - ct3_end)
-  meas tran ts_ct3 when dev=0.01 cross=last
-  let dev = abs(ct4 - ct4_end)
-  meas tran ts_ct4 when dev=0.01 cross=last
+  let dev = abs(ls1 - ls1_end)
+  meas tran ts_ls1 when dev=0.01 cross=last
+  let dev = abs(ls2 - ls2_end)
+  meas tran ts_ls2 when dev=0.01 cross=last
+  let dev = abs(ls3 - ls3_end)
+  meas tran ts_ls3 when dev=0.01 cross=last
+  let dev = abs(ls4 - ls4_end)
+  meas tran ts_ls4 when dev=0.01 cross=last
   let settle = ts_cmb
-  foreach late ts_ct1 ts_ct2 ts_ct3 ts_ct4
+  foreach late ts_ls1 ts_ls2 ts_ls3 ts_ls4
     if $late > settle
       let settle = $late
     end
