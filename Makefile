@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # the corners of signoff/tracker.limits.toml
 LOCKED_CORNERS := tt ss_cold ff_hot ss_hot ss_cold_rlow
 
-.PHONY: all setup bench filter blocks cell-sweep bank-im3 crossings signoff pytest test clean
+.PHONY: all setup bench filter blocks cell-sweep bank-im3 mismatch-scan crossings signoff pytest test clean
 .PHONY: gds extracted plot response datasheet im3-levels iip3 cutoff-curve noise-curve model-curves attempt
 
 all: test
@@ -49,6 +49,12 @@ cell-sweep: extracted
 bank-im3: extracted
 	$(SIGNOFF) sim signoff/tracker.toml capbank6_im3 --corner tt
 	$(SIGNOFF) sim signoff/tracker.toml capbank6_im3 --corner ff_hot
+
+# the filter's operating point over 60 fixed mismatch seeds and its start-up over 8, at tt;
+# op_scan voids a sample whose node is more than 30 mv from vcm or whose integrator is at a rail
+mismatch-scan: extracted
+	$(SIGNOFF) sim signoff/tracker.toml op_scan --corner tt --samples 60
+	$(SIGNOFF) sim signoff/tracker.toml startup --corner tt --samples 8
 
 # the corner crossings, run once outside CI
 crossings:
@@ -122,19 +128,23 @@ signoff: gds extracted
 	@echo "== still pending (signoff/pending)"
 	@cat signoff/pending
 
-# one design attempt of the design notes: the tracked files copied to build/attempt,
-# the attempt's patch applied there, the core redrawn and one bench run at CORNERS
+# one design attempt of the design notes: the tree of the commit named on the patch's
+# "Base:" line (the tracked files when it names none) copied to build/attempt, the
+# patch applied there, the core redrawn and one bench run at CORNERS
 ATTEMPT ?=
 CORNERS ?= tt
+SAMPLES ?= 0
 
 attempt:
 	@test -f "$(ATTEMPT)" || { echo "give ATTEMPT=a patch, for example doc/attempts/tail_on_servo.patch"; exit 1; }
 	rm -rf build/attempt
 	mkdir -p build/attempt
-	git ls-files -z | xargs -0 tar -cf - | tar -xf - -C build/attempt
+	base=$$(sed -n 's/^Base: *//p' $(ATTEMPT) | head -n 1); \
+	if [ -n "$$base" ]; then git archive "$$base" | tar -xf - -C build/attempt; \
+	else git ls-files -z | xargs -0 tar -cf - | tar -xf - -C build/attempt; fi
 	patch -p1 --forward --batch -d build/attempt < $(ATTEMPT)
 	$(MAKE) -C build/attempt gds extracted
-	cd build/attempt && $(SIGNOFF) sim signoff/tracker.toml $(BENCH) --corner $(CORNERS) --samples 0
+	cd build/attempt && $(SIGNOFF) sim signoff/tracker.toml $(BENCH) --corner $(CORNERS) --samples $(SAMPLES)
 
 pytest:
 	$(PYTHON) -m pytest -q tests

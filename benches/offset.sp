@@ -6,7 +6,7 @@ offset: one transconductor in unity feedback, as the damping cell is connected, 
 vsup vdd 0 {vdd}
 ibias vdd ibias 50u
 xbias ibias vbn vbp vcas vcm vdd 0 bias_mirror
-xdut outn outp outp outn vctl vctl vbn vbp vcm vdd 0 mgtr_gm
+xdut outn outp outp outn vctl vctl vint vbn vbp vcm vdd 0 mgtr_gm
 cloadp outp 0 1p
 cloadn outn 0 1p
 

@@ -1,4 +1,4 @@
-.subckt mgtr_gm inp inn outp outn vctl vfb vbn vbp vcm vdd vss
+.subckt mgtr_gm inp inn outp outn vctl vfb vint vbn vbp vcm vdd vss
 
 * main pair, lvt for headroom at vcm near 0.93 v
 xmt1 outn inp sp vss sky130_fd_pr__nfet_01v8_lvt w=5.18 l=0.31 ad=0.75 as=0.75 pd=10.94 ps=10.94 mult=22 m=22
@@ -54,7 +54,7 @@ xrlp vdd lp vss sky130_fd_pr__res_high_po w=5.73 l=0.51 mult=2 m=2
 xrln vdd ln vss sky130_fd_pr__res_high_po w=5.73 l=0.51 mult=2 m=2
 
 * common-mode feedback; the dda's output current drives the load gates directly
-xcmfb outp outn vcm vfb vbn vdd vss cmfb_dda
+xcmfb outp outn vcm vfb vint vbn vdd vss cmfb_dda
 
 * the cell's own input common mode
 xri1 inp icm vss sky130_fd_pr__res_high_po w=0.35 l=20 m=1

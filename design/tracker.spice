@@ -6,14 +6,14 @@ xbias ibias vbn vbp vcas vcm vdd vss bias_mirror
 xpole inp inn rcp rcn code0 code1 code2 code3 code4 code5 vss rcpole
 
 * node a: gm1 in, gfb out (inputs crossed)
-xgm1 rcp rcn ap an vctla vfba vbn vbp vcm vdd vss mgtr_gm
-xgfb outn outp ap an vctla vfba vbn vbp vcm vdd vss mgtr_gm
+xgm1 rcp rcn ap an vctla vfba vinta vbn vbp vcm vdd vss mgtr_gm
+xgfb outn outp ap an vctla vfba vinta vbn vbp vcm vdd vss mgtr_gm
 * fixed part: the cells and the capacitors to the load gates already bring n0 to 11.0 units
 xca ap an code0 code1 code2 code3 code4 code5 vss capbank6 wu=10.835 lu=10.835 nfix=0.10 wsw=7
 
 * node b: gm2 in, damping gd out (inputs crossed)
-xgm2 ap an outp outn vctlb vfbb vbn vbp vcm vdd vss mgtr_gm
-xgd outn outp outp outn vctlb vfbb vbn vbp vcm vdd vss mgtr_gm
+xgm2 ap an outp outn vctlb vfbb vintb vbn vbp vcm vdd vss mgtr_gm
+xgd outn outp outp outn vctlb vfbb vintb vbn vbp vcm vdd vss mgtr_gm
 * fixed part: the mixer load, the cells and the capacitors to the load gates make n0 11.7 units
 xcb outp outn code0 code1 code2 code3 code4 code5 vss capbank6 wu=14.535 lu=14.535 nfix=0.3 wsw=12.5
 

@@ -21,16 +21,16 @@ except netlist.NetlistError as error:
 # a resistor has its first node at the lower end, and its second there when written "-name"
 # a row whose names read the same both ways is drawn mirrored about its middle
 # the capacitors stand in one row above all of these
-DDA_NFET = ["xcmfb.xnrx", "xcmfb.xnr", "xcmfb.xnro", "xcmfb.xns", "xcmfb.xnsx"]
+DDA_NFET = ["xcmfb.xnr", "xcmfb.xnro", "xcmfb.xns"]
 LOADS = ["~xml1", "xml1", "xml2", "xml2", "xml1", "~xml1"]
 LOADS_SWAPPED = ["~xml2", "xml2", "xml1", "xml1", "xml2", "~xml2"]
 ROWS = [
-    ("nfet", DDA_NFET + DDA_NFET[::-1]),
-    ("nfet", DDA_NFET + ["xcmfb.xnsw"] + DDA_NFET[::-1]),
-    ("nfet", ["~xcmfb.xm1", "xcmfb.xm1", "xcmfb.xm2", "~xcmfb.xm2", "xcmfb.xmt1", "xnref",
-              "xskp", "xskn", "xcr", "xsr", "~xst1", "xst1", "xct1", "xct2", "xst2", "~xst2"]),
-    ("res", ["xcmfb.xrsp", "xri1", "~xrdp", "-xrdp", "-xrdn", "-xrdn", "-xrdp", "~xrdp", "xri2",
-             "xcmfb.xrsn", "xrr", "xcmfb.xr3"]),
+    ("nfet", DDA_NFET + ["xcmfb.xt1p", "xcmfb.xt2p", "xcmfb.xt2n", "xcmfb.xt1n"] + DDA_NFET[::-1]),
+    ("nfet", ["xcmfb.xnrx"] + DDA_NFET + ["xcmfb.xnsw"] + DDA_NFET[::-1] + ["xcmfb.xnsx"]),
+    ("nfet", ["~xcmfb.xm1p", "xcmfb.xm1p", "xcmfb.xm2p", "xcmfb.xm1n", "xcmfb.xm2n", "~xcmfb.xm2n",
+              "xnref", "xskp", "xskn", "xcr", "xsr", "~xst1", "xst1", "xct1", "xct2", "xst2", "~xst2"]),
+    ("res", ["xcmfb.xrdgp", "xri1", "~xrdp", "-xrdp", "-xrdn", "-xrdn", "-xrdp", "~xrdp", "xri2",
+             "xcmfb.xrdgn", "xrr", "xcmfb.xr3"]),
     ("nfet", ["xmtail", "~xmt1", "xmt1", "xmt2", "xmt2", "xmt1", "~xmt1", "xmtail", "xtr", "xmr"]),
     ("nfet", ["xmtail", "~xmt2", "xmt2", "xmt1", "xmt1", "xmt2", "~xmt2", "xmtail"]),
     ("res", ["xrsp", "xrsn", "xrgp", "-xrgn"]),
@@ -48,7 +48,7 @@ ROWS = [
     ("res", ["-xrlp", "-xrln", "-xrln", "-xrlp", "xrtg"]),
 ]
 
-PORTS = ["inp", "inn", "outp", "outn", "vctl", "vfb", "vbn", "vbp", "vcm", "vdd", "vss"]
+PORTS = ["inp", "inn", "outp", "outn", "vctl", "vfb", "vint", "vbn", "vbp", "vcm", "vdd", "vss"]
 PROBED = ["vct", "tail", "sp", "sn", "smr", "vtg", "tgm", "vls", "g1", "g2", "gcm"]
 # body of each kind: the row's taps, and the substrate under the resistors
 BODY = {"nfet": "vss", "pfet": "vdd", "res": "vss"}

@@ -20,7 +20,7 @@ von outn_i vref 0
 rop outp outp_i 100 noisy=0
 ron outn outn_i 100 noisy=0
 
-xdut inp inn outp outn vctl vctl vbn vbp vcm vdd 0 mgtr_gm
+xdut inp inn outp outn vctl vctl vint vbn vbp vcm vdd 0 mgtr_gm
 
 .control
 set num_threads=1

@@ -21,7 +21,7 @@ ecm vref 0 vcm 0 1
 vop outp vref 0
 von outn vref 0
 
-xdut inp inn outp outn vctl vctl vbn vbp vcm vdd 0 mgtr_gm
+xdut inp inn outp outn vctl vctl vint vbn vbp vcm vdd 0 mgtr_gm
 
 * holds on the servo nets, open until altered to a short: vct at vss leaves the main
 * pair alone, vtg at vss (and so the main tail's gate) the secondary pair

@@ -17,7 +17,7 @@ ecm vref 0 vcm 0 1
 rop outp vref 10 noisy=0
 ron outn vref 10 noisy=0
 
-xdut inp inn outp outn vctl vctl vbn vbp vcm vdd 0 mgtr_gm
+xdut inp inn outp outn vctl vctl vint vbn vbp vcm vdd 0 mgtr_gm
 
 .control
 op
