@@ -50,8 +50,8 @@ bank-im3: extracted
 	$(SIGNOFF) sim signoff/tracker.toml capbank6_im3 --corner tt
 	$(SIGNOFF) sim signoff/tracker.toml capbank6_im3 --corner ff_hot
 
-# the corner crossings, run once outside CI
-crossings:
+# the corner crossings that are not locked corners, run once outside CI on the extracted core
+crossings: extracted
 	$(SIGNOFF) run crossings/tracker_crossings.toml
 
 # layout of the transconductor core, drawn by its script on a Python that has klayout
