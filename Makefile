@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOCKED_CORNERS := tt ss_cold ff_hot ss_hot ss_cold_rlow
 
 .PHONY: all setup bench filter blocks cell-sweep bank-im3 crossings signoff pytest test clean
-.PHONY: gds extracted plot response datasheet im3-levels iip3 cutoff-curve noise-curve model-curves attempt
+.PHONY: gds extracted plot response mgtr-curves datasheet im3-levels iip3 cutoff-curve noise-curve model-curves attempt
 
 all: test
 
@@ -87,6 +87,16 @@ doc/response.png: benches/response.sp doc/tools/curves.toml doc/tools/response.p
 		cp -r $(CURVES)/$$corner build/curves/$$corner; \
 	done
 	$(PYTHON) doc/tools/response.py build/curves $@
+
+# g1 and g3 of the cell and of each pair alone against differential input, from the cell's
+# dc sweep at tt on the extracted core, committed
+MGTR_DC := build/signoff/tracker.sim.mgtr_gm_dc/spec/mgtr_gm_dc/tt
+
+mgtr-curves: doc/mgtr_gm_curves.png
+
+doc/mgtr_gm_curves.png: benches/blocks/mgtr_gm_dc.sp doc/tools/mgtr_curves.py build/extracted/mgtr_gm_merged.spice
+	$(SIGNOFF) sim signoff/tracker.toml mgtr_gm_dc --corner tt
+	PYTHONPATH=. $(PYTHON) doc/tools/mgtr_curves.py $(MGTR_DC) $@
 
 # the datasheet's generated tables, from the last make signoff
 datasheet:
