@@ -19,6 +19,18 @@ process = "ff"
 vdd = 1.98
 temp = 85
 
+[[corner]]
+name = "ss_hot"
+process = "ss"
+vdd = 1.62
+temp = 85
+
+[[corner]]
+name = "ss_cold_rlow"
+process = "ss"
+vdd = 1.62
+temp = -20
+
 [[bench]]
 name = "ac"
 deck = "benches/ac.sp"
