@@ -75,13 +75,17 @@ corner, load_source_on_lp (a load source drawn on the wrong net) failed its LVS,
 st_gate_on_input (the secondary gates on the inputs instead of the shifted nodes) took the
 filter's technique row to 3.81 dB (Design notes, Results of the present design).
 
-The pending list that `make signoff` prints (signoff/pending) holds two items. The corner
-crossings (`make crossings`) have not been run on the present cell. Their last run, on the
-previous cell's schematic, missed IM3 at ss_cold with low resistors and capacitors, now the
-locked corner ss_cold_rlow, and start-up by 6 ns at ss, 1.98 V, -20 C. The cell's own budget
-on its DC sweep (`make cell-sweep`, extracted core) is missed as well. Its static IM3 is
--42.6 / -36.8 dBc at 0.22 / 0.27 V per tone at tt and -37.0 / -31.4 dBc at ss_cold_rlow
-against -44 / -40 dBc, and its g3_ratio is 0.80 at ff_hot and 0.51 at ss_hot against 0.5.
+The corner crossings that are not locked corners (ss at 1.98 V and -20 C, ff at 1.62 V and
+-20 C, ff at 1.98 V and 85 C with resistors and capacitors high, ff at 1.62 V and 85 C) were run
+once with `make crossings` on the extracted core and ended SIGNOFF PASS. Their worst figures
+are IM3 -44.0 dBc, noise 7.24 nV/rtHz, 150 MHz tracking 3.06 %, CMFB margin 66.5 deg and
+start-up 1.56 us, and the ripple (stretch) is missed there too, 1.39 to 1.55 dB (Datasheet,
+Corner crossings). The cell's own budget on its DC sweep (`make cell-sweep`, extracted core) is
+missed. Its static IM3 is -42.6 / -36.8 dBc at 0.22 / 0.27 V per tone at tt and -37.0 /
+-31.4 dBc at ss_cold_rlow against -44 / -40 dBc, and its g3_ratio is 0.80 at ff_hot and 0.51
+at ss_hot against 0.5. The transconductor's g1 and g3 curves (doc/mgtr_gm_curves.png, `make
+mgtr-curves`, extracted core at tt) show the secondary pair's g3 positive only within 0.24 V of
+zero input.
 The Design review also keeps two findings whose rebuild is still to come (R21, the two
 integrating DDAs on one node, and R23, the DDA's structure).
 
