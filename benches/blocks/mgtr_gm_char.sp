@@ -7,10 +7,11 @@ vdd vdd 0 {vdd}
 ibias vdd ibias 50u
 xbias ibias vbn vbp vcas vcm vdd 0 bias_mirror
 
-* differential drive around vcm
+* differential drive around a copy of vcm, which the gate-shift sinks must not load
 vd vd 0 0 ac 1
-einp inp vcm vd 0 0.5
-einn inn vcm vd 0 -0.5
+ecmi cmc 0 vcm 0 1
+einp inp cmc vd 0 0.5
+einn inn cmc vd 0 -0.5
 
 * outputs held at vcm through noiseless resistors, so the cell's own
 * common-mode loop sees its reference and the output current is read
@@ -28,7 +29,7 @@ set wr_singlescale
 op
 let idd = -i(vdd)
 print idd v(vcm) v(vbn) v(vbp) v(vcas) v(vctl) v(xdut.vct) v(xdut.tail) v(outp) v(outn)
-print @m.xdut.xmtail.msky130_fd_pr__nfet_01v8[id] @m.xdut.xst1.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xmt1.msky130_fd_pr__nfet_01v8_lvt[id]
+print @m.xdut.xmtail.msky130_fd_pr__nfet_01v8[id] @m.xdut.xst1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xmt1.msky130_fd_pr__nfet_01v8_lvt[id]
 dc vd -0.6 0.6 0.005
 let iout = i(vop) - i(von)
 let gm = deriv(iout)/1
