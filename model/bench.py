@@ -1,4 +1,6 @@
 import argparse
+import cmath
+import math
 import os
 import re
 import sys
@@ -12,9 +14,9 @@ from measure import post
 from measure.ngspice import SimulationError, read_value, signoff_paths, simulate
 from measure.spectrum import MeasureError, figure_lines, read_wrdata
 from model import filter as network_model
-from model.cell import ModelError, read_sweep
+from model.cell import ModelError, read_admittance, read_sweep
 from model.filter import NODE_A, OUTPUT, CommonMode, Node
-from model.tracker import F1, F2, TARGET, Parameters, Spectrum, tone_amplitude
+from model.tracker import F1, F2, NODE_CAPS_HERTZ, TARGET, Parameters, Spectrum, tone_amplitude
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
@@ -23,12 +25,36 @@ BENCHES = ROOT / "benches"
 CELLS = ("mgtr_gm", "cmfb_dda", "capbank6", "rcpole", "bias_mirror")
 
 SWEEP = BENCHES / "blocks" / "mgtr_gm_dc.sp"
+CELL_AC = BENCHES / "blocks" / "mgtr_gm_ac.sp"
 NODE_CAPS = BENCHES / "node_caps.sp"
 CELL_NOISE = BENCHES / "blocks" / "mgtr_gm_noise.sp"
 POLE_NOISE = BENCHES / "blocks" / "rcpole_noise.sp"
 CM_IMPEDANCE = BENCHES / "cm_impedance.sp"
 CODE_LINE = re.compile(r"^set code = \d+$", re.MULTILINE)
 TWOTONE = BENCHES / "twotone.sp"
+AC = BENCHES / "ac.sp"
+FIND_CODE = re.compile(r"^\.include \S*/common/find_code\.sp$", re.MULTILINE)
+
+# the code pins set as cm_impedance.sp sets them, in place of the ac bench's own search
+CODE_PINS = """.control
+set code = {code}
+let rest = $code
+let supply = @vsup[dc]
+foreach weight 32 16 8 4 2 1
+  let level = floor(rest/$weight)
+  let rest = rest - level*$weight
+  let level = level*supply
+  alter vcodew$weight dc = $&level
+end
+.endc"""
+
+# node_caps reads each node on its p side alone, which the extracted cell's asymmetry
+# moves by up to 0.4 pF; the model reads the mean of both sides, the differential part
+NODE_CAPS_FREQUENCY = "ac lin 1 10e6 10e6"
+ONE_SIDE = {
+    "imag(-i(v{$node}p))": "imag(i(v{$node}n) - i(v{$node}p))/2",
+    "real(-i(v{$node}p))": "real(i(v{$node}n) - i(v{$node}p))/2",
+}
 WINDOW = 400e-9
 TONE_DBM = -12.0
 COMMON_STEP = 0.03
@@ -124,10 +150,46 @@ def common_mode(folder, header, netlist, code, slope):
 
 
 def node_law(log, node):
+    """A node as the node_caps bench reads it. The conductance that code 63 adds over code 0
+    is the bank's switches in series with its units, omega²·tau·C for tau << 1/omega."""
     c0 = read_value(log, f"c0_{node}_ff") * 1e-15
     unit = read_value(log, f"unit_{node}_ff") * 1e-15
-    conductance = (read_value(log, f"g0_{node}_us") + read_value(log, f"g63_{node}_us")) / 2 * 1e-6
-    return Node(c0, unit, conductance)
+    off = read_value(log, f"g0_{node}_us") * 1e-6
+    on = read_value(log, f"g63_{node}_us") * 1e-6
+    if not unit > 0:
+        raise ModelError(f"node_caps: node {node} has a unit of {unit * 1e15:.4g} fF")
+    tau = (on - off) / ((2 * math.pi * NODE_CAPS_HERTZ) ** 2 * 63 * unit)
+    if tau < 0:
+        raise ModelError(f"node_caps: node {node} loses {(off - on) * 1e6:.4g} uS from code 0 to 63")
+    return Node(c0, unit, off, tau)
+
+
+def both_sides(text):
+    """The node_caps deck reading each node as the mean of its two sides."""
+    if text.count(NODE_CAPS_FREQUENCY) != 1:
+        raise ModelError(f"{NODE_CAPS}: expected one {NODE_CAPS_FREQUENCY!r}, the frequency the model reads it at")
+    for one, both in ONE_SIDE.items():
+        if text.count(one) != 1:
+            raise ModelError(f"{NODE_CAPS}: expected one {one!r} to read on both sides")
+        text = text.replace(one, both)
+    return text
+
+
+def fixed_code(text, code):
+    """The ac bench at one code, its search replaced by the code pins."""
+    if not 0 <= code <= 63:
+        raise ModelError(f"code {code} is not a 6-bit code")
+    if len(FIND_CODE.findall(text)) != 1:
+        raise ModelError(f"{AC}: expected one include of common/find_code.sp")
+    return FIND_CODE.sub(lambda _: CODE_PINS.format(code=code), text)
+
+
+def ac_cutoff(folder, header, netlist, code):
+    """The transistors' -3 dB cutoff at one code, from the ac bench."""
+    log = simulate(folder, "ac_code", fixed_code(assemble(AC, header, netlist), code))
+    if read_value(log, "code") != code:
+        raise ModelError(f"ac_code.log: the run is not at code {code}")
+    return read_value(log, "fc_mhz") * 1e6
 
 
 def characterise(folder, header, netlist, corner):
@@ -140,14 +202,17 @@ def characterise(folder, header, netlist, corner):
     high = read_sweep(folder / "mgtr_gm_dc_cmhi.dat").small_signal().g1
     slope = (high - low) / (2 * COMMON_STEP)
 
-    log = simulate(folder, "node_caps", assemble(NODE_CAPS, header, netlist))
+    log = simulate(folder, "node_caps", both_sides(assemble(NODE_CAPS, header, netlist)))
     nodes = {name: node_law(log, name) for name in ("pole", "nodea", "output")}
+
+    simulate(folder, "cell_ac", assemble(CELL_AC, header, netlist))
+    cell = read_admittance(folder / "mgtr_gm_ac_forward.dat", folder / "mgtr_gm_ac_reverse.dat")
 
     simulate(folder, "cell_noise", assemble(CELL_NOISE, header, netlist))
     simulate(folder, "pole_noise", assemble(POLE_NOISE, header, netlist))
     cell_noise = read_spectrum(folder / "mgtr_gm_noise.dat")
     pole_noise = read_spectrum(folder / "rcpole_noise.dat")
-    return Parameters(corner, sweep, slope, nodes, cell_noise, pole_noise)
+    return Parameters(corner, sweep, slope, nodes, cell, cell_noise, pole_noise)
 
 
 def transistors(folder, header, netlist):
@@ -173,24 +238,38 @@ def im3_error(model, measured):
     return abs(model - measured)
 
 
+def cutoff_error(model, measured):
+    """Size of the model's cutoff error in percent of the transistors' cutoff."""
+    if not measured > 0:
+        raise ModelError(f"the transistors' cutoff is {measured:.4g} Hz")
+    return 100 * abs(model / measured - 1)
+
+
 def run(folder, header, netlist, corner):
-    # the transistors' two-tone is the long run, so it goes alongside the block benches
+    # the transistors' two-tone is the long run, so it goes alongside the block benches;
+    # its code then sets the ac run and the common-mode run, two at a time
     with ThreadPoolExecutor(max_workers=2) as pool:
         twotone = pool.submit(transistors, folder, header, netlist)
         parameters = characterise(folder, header, netlist, corner)
-        code = network_model.nearest_code(parameters.network(), TARGET)
+        code, measured = twotone.result()
+        transistor_fc = pool.submit(ac_cutoff, folder, header, netlist, code)
         common = common_mode(folder, header, netlist, code, parameters.slope)
-        parameters = replace(parameters, common=common)
-        (folder / "model_parameters.json").write_text(parameters.to_json())
-        model, differential, fc, vn10 = predict(parameters)
-        transistor_code, measured = twotone.result()
+        transistor_fc = transistor_fc.result()
+    parameters = replace(parameters, common=common)
+    (folder / "model_parameters.json").write_text(parameters.to_json())
+    model, differential, fc, vn10 = predict(parameters)
+    network = parameters.network()
+    gm100 = network.cell.two_port(100e6)[0]
     small = parameters.sweep.small_signal()
     worst = max(model["cubics"].values(), key=lambda cubic: cubic.span)
     return {
-        "model_code": code,
-        "twotone_code": transistor_code,
+        "model_code": network_model.nearest_code(network, TARGET),
+        "twotone_code": code,
         "model_fc_mhz": fc / 1e6,
+        "ac_fc_mhz": transistor_fc / 1e6,
+        "model_fc_err_pct": cutoff_error(fc, transistor_fc),
         "gm_ms": small.g1 * 1e3,
+        "gm100_deg": math.degrees(cmath.phase(gm100)),
         "g3_ms_per_v2": worst.g3 * 1e3,
         "fit_span_v": worst.span,
         "fit_residual_ua": worst.residual * 1e6,

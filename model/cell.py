@@ -9,6 +9,9 @@ from measure.spectrum import MeasureError, read_wrdata
 SMALL_SPAN = 0.05
 MIN_POINTS = 9
 
+# the span of the cell's ac run that the network needs
+LOWEST, HIGHEST = 1e6, 2e9
+
 
 class ModelError(ValueError):
     pass
@@ -99,3 +102,81 @@ def read_sweep(path, common=None):
     if not np.all(np.isfinite(common_current)):
         raise ModelError(f"{common}: the sweep holds a value that is not finite")
     return Sweep(swept, current, common_current)
+
+
+@dataclass(frozen=True, eq=False)
+class Admittance:
+    """The cell's differential linear part against frequency, from its ac bench, per side.
+
+    gm is the current delivered into held outputs per volt of input and yin the current
+    drawn from the inputs; yout is the current into the outputs per volt across them and
+    yrev the current drawn from held inputs. Currents are p minus n, voltages p to n.
+    """
+
+    frequency: np.ndarray
+    gm: np.ndarray
+    yin: np.ndarray
+    yout: np.ndarray
+    yrev: np.ndarray
+
+    def two_port(self, frequency):
+        """gm, yin, yout and yrev at one frequency; a negative one gives the conjugates."""
+        magnitude = abs(frequency)
+        low, high = self.frequency[0], self.frequency[-1]
+        if not low * (1 - 1e-9) <= magnitude <= high * (1 + 1e-9):
+            raise ModelError(f"{magnitude:.4g} Hz lies outside the cell's ac run ({low:.4g} to {high:.4g} Hz)")
+        where = np.log(min(max(magnitude, low), high))
+        grid = np.log(self.frequency)
+        values = [
+            np.interp(where, grid, table.real) + 1j * np.interp(where, grid, table.imag)
+            for table in (self.gm, self.yin, self.yout, self.yrev)
+        ]
+        return tuple(np.conj(values) if frequency < 0 else values)
+
+
+def _read_table(path, names, drive):
+    try:
+        text = open(path, encoding="ascii").read()
+    except (OSError, UnicodeDecodeError) as error:
+        raise ModelError(f"cannot read {path}: {error}") from None
+    lines = text.splitlines()
+    if len(lines) < 3:
+        raise ModelError(f"{path}: empty or cut short")
+    if not text.endswith("\n"):
+        raise ModelError(f"{path}: the last line is truncated")
+    if lines[0].split() != ["frequency", *names]:
+        raise ModelError(f"{path}: header {lines[0].split()} is not frequency and {' '.join(names)}")
+
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(names) + 1:
+            raise ModelError(f"{path}: line {number} has {len(fields)} columns, expected {len(names) + 1}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise ModelError(f"{path}: line {number} is not numeric") from None
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise ModelError(f"{path}: a value is not finite")
+
+    frequency = data[:, 0]
+    if np.any(np.diff(frequency) <= 0):
+        raise ModelError(f"{path}: the frequency axis does not increase")
+    if frequency[0] > LOWEST * (1 + 1e-6) or frequency[-1] < HIGHEST * (1 - 1e-6):
+        raise ModelError(
+            f"{path}: the {drive} run covers {frequency[0]:.4g} to {frequency[-1]:.4g} Hz, "
+            f"the model needs {LOWEST:.4g} to {HIGHEST:.4g} Hz"
+        )
+    return frequency, data[:, 1] + 1j * data[:, 2], data[:, 3] + 1j * data[:, 4]
+
+
+def read_admittance(forward_path, reverse_path):
+    """The two tables of the cell's ac bench, forward (gm, yin) and reverse (yout, yrev)."""
+    frequency, gm, yin = _read_table(forward_path, ("gm_re", "gm_im", "yin_re", "yin_im"), "forward")
+    axis, yout, yrev = _read_table(reverse_path, ("yout_re", "yout_im", "yrev_re", "yrev_im"), "reverse")
+    if axis.shape != frequency.shape or not np.allclose(axis, frequency, rtol=1e-9, atol=0):
+        raise ModelError(f"{reverse_path}: its frequency axis is not that of {forward_path}")
+    if not gm[0].real > 0:
+        raise ModelError(f"{forward_path}: the cell delivers {gm[0].real * 1e3:.4g} mS at {frequency[0]:.4g} Hz")
+    return Admittance(frequency, gm, yin, yout, yrev)

@@ -4,7 +4,7 @@ from dataclasses import dataclass
 import numpy as np
 from scipy.optimize import brentq
 
-from model.cell import ModelError
+from model.cell import HIGHEST, ModelError
 
 CODES = np.arange(64)
 
@@ -22,46 +22,64 @@ CELLS = {
 
 @dataclass(frozen=True)
 class Node:
-    """Per-side capacitance C(k) = c0 + k·unit and conductance g of one differential node."""
+    """Per-side admittance of one differential node without its cells: a fixed capacitance
+    c0, the bank's units each behind a switch of time constant tau, and a conductance g."""
 
     c0: float
     unit: float
     g: float
+    tau: float = 0.0
 
     def admittance(self, s, code):
-        return s * (self.c0 + code * self.unit) + self.g
+        return self.g + s * self.c0 + code * self.unit * s / (1 + s * self.tau)
+
+
+def _stamp(matrix, cell, frequency):
+    """Add the four cells' differential two-ports to the node matrix."""
+    gm, yin, yout, yrev = cell.two_port(frequency)
+    for node, sign, out in CELLS.values():
+        matrix[node, node] += yin
+        matrix[node, out] += sign * yrev
+        matrix[out, node] -= sign * gm
+        matrix[out, out] += yout
+
+
+def without_cells(law, cell, frequency):
+    """Node laws read at `frequency` with the cells in place, less the cells' own part of
+    each diagonal; the cells return through their admittances in Filter.matrix."""
+    inside = np.zeros((3, 3), dtype=complex)
+    _stamp(inside, cell, frequency)
+    omega = 2 * math.pi * frequency
+    return [
+        Node(node.c0 - value.imag / omega, node.unit, node.g - value.real, node.tau)
+        for node, value in zip(law, np.diag(inside))
+    ]
 
 
 @dataclass(frozen=True)
 class Filter:
     """The RC pole and the Gm-C biquad, differential, per-side admittances.
 
-    pole.g is 1/(Rs + R1); output.g holds the damping cell's transconductance, so gd
-    appears in the matrix only through it. gm is the small-signal g1 of every cell.
+    pole.g is 1/(Rs + R1). The nodes hold what is not inside a cell; `cell` gives the
+    two-port of each of the four cells against frequency (model.cell.Admittance).
     """
 
     pole: Node
     node_a: Node
     output: Node
-    gm: float
+    cell: object
 
-    def matrix(self, s, code):
-        ypole = self.pole.admittance(s, code)
-        ya = self.node_a.admittance(s, code)
-        yb = self.output.admittance(s, code)
-        gm = self.gm
-        return np.array(
-            [
-                [ypole, 0, 0],
-                [-gm, ya, gm],
-                [0, -gm, yb],
-            ],
-            dtype=complex,
-        )
+    def matrix(self, frequency, code):
+        s = 2j * math.pi * frequency
+        matrix = np.diag(
+            [node.admittance(s, code) for node in (self.pole, self.node_a, self.output)]
+        ).astype(complex)
+        _stamp(matrix, self.cell, frequency)
+        return matrix
 
     def impedances(self, frequency, code):
         """Z[node, injected]: node voltage per unit differential current into a node."""
-        return np.linalg.inv(self.matrix(2j * math.pi * frequency, code))
+        return np.linalg.inv(self.matrix(frequency, code))
 
     def nodes(self, frequency, code):
         """Node voltages per volt of open-circuit differential source."""
@@ -102,15 +120,16 @@ class CommonMode:
 
 
 def cutoff(network, code, reference=10e6):
-    """-3 dB frequency against the gain at `reference`, the last falling crossing."""
-    level = abs(network.gain(reference, code)) / math.sqrt(2)
-    grid = np.geomspace(reference, 5e9, 800)
+    """Frequency 3 dB below the gain at `reference`, the last falling crossing below 2 GHz,
+    as the ac and tracking benches measure it."""
+    level = abs(network.gain(reference, code)) * 10 ** (-3 / 20)
+    grid = np.geomspace(reference, HIGHEST, 800)
     above = np.array([abs(network.gain(f, code)) >= level for f in grid])
     if above.all() or not above[0]:
-        raise ModelError(f"code {code}: no -3 dB point between {reference:.3g} and 5 GHz")
+        raise ModelError(f"code {code}: no -3 dB point between {reference:.3g} Hz and {HIGHEST:.3g} Hz")
     last = len(above) - 1 - int(np.argmax(above[::-1]))
     if last == len(grid) - 1:
-        raise ModelError(f"code {code}: the gain is still within 3 dB at 5 GHz")
+        raise ModelError(f"code {code}: the gain is still within 3 dB at {HIGHEST:.3g} Hz")
     return brentq(
         lambda f: abs(network.gain(f, code)) - level, grid[last], grid[last + 1], xtol=1e3
     )

@@ -4,12 +4,17 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from model.cell import ModelError, Sweep
-from model.filter import NODE_A, OUTPUT, POLE, CommonMode, Filter, Node
+from model.cell import Admittance, ModelError, Sweep
+from model.filter import NODE_A, OUTPUT, POLE, CommonMode, Filter, Node, without_cells
 
 F1, F2 = 45e6, 50e6
 TARGET = 100e6
 SOURCE_OHMS = 100.0
+
+# the node_caps bench reads each node at this one frequency
+NODE_CAPS_HERTZ = 10e6
+
+TWO_PORT = ("gm", "yin", "yout", "yrev")
 
 
 def tone_amplitude(dbm):
@@ -35,19 +40,24 @@ class Spectrum:
 
 @dataclass(frozen=True)
 class Parameters:
-    """What the model takes from the block benches at one corner."""
+    """What the model takes from the block benches at one corner.
+
+    nodes holds each node's law as the node_caps bench reads it, cells included; cell is
+    the cell's linear part from its ac bench.
+    """
 
     corner: str
     sweep: Sweep
     slope: float
     nodes: dict
+    cell: Admittance
     cell_noise: Spectrum
     pole_noise: Spectrum
     common: CommonMode = None
 
     def network(self):
-        gm = self.sweep.small_signal().g1
-        return Filter(self.nodes["pole"], self.nodes["nodea"], self.nodes["output"], gm)
+        laws = [self.nodes[name] for name in ("pole", "nodea", "output")]
+        return Filter(*without_cells(laws, self.cell, NODE_CAPS_HERTZ), self.cell)
 
     def noise_sources(self, frequency):
         """Current densities (A²/Hz) into each node: R1 at the pole, two cells at each biquad node."""
@@ -64,7 +74,16 @@ class Parameters:
             },
             "slope_s_per_v": self.slope,
             "nodes": {
-                name: {"c0": node.c0, "unit": node.unit, "g": node.g} for name, node in self.nodes.items()
+                name: {"c0": node.c0, "unit": node.unit, "g": node.g, "tau": node.tau}
+                for name, node in self.nodes.items()
+            },
+            "cell": {
+                "hertz": self.cell.frequency.tolist(),
+                **{
+                    f"{name}_{part}": getattr(getattr(self.cell, name), part).tolist()
+                    for name in TWO_PORT
+                    for part in ("real", "imag")
+                },
             },
             "cell_noise": {
                 "hertz": self.cell_noise.frequency.tolist(),
@@ -97,6 +116,14 @@ def from_json(text):
             None if common_current is None else np.array(common_current),
         )
         nodes = {name: Node(**value) for name, value in data["nodes"].items()}
+        value = data["cell"]
+        cell = Admittance(
+            np.array(value["hertz"], dtype=float),
+            *(
+                np.array(value[f"{name}_real"], dtype=float) + 1j * np.array(value[f"{name}_imag"], dtype=float)
+                for name in TWO_PORT
+            ),
+        )
         spectra = [
             Spectrum(np.array(data[key]["hertz"]), np.array(data[key]["amperes_per_rthz"]))
             for key in ("cell_noise", "pole_noise")
@@ -106,12 +133,14 @@ def from_json(text):
             value = data["common"]
             impedance = np.array(value["real"]) + 1j * np.array(value["imaginary"])
             common = CommonMode(int(value["code"]), float(data["slope_s_per_v"]), np.array(value["hertz"]), impedance)
-        parameters = Parameters(data["corner"], sweep, float(data["slope_s_per_v"]), nodes, *spectra, common)
+        parameters = Parameters(data["corner"], sweep, float(data["slope_s_per_v"]), nodes, cell, *spectra, common)
     except (KeyError, TypeError, ValueError) as error:
         raise ModelError(f"model parameters: {error!r}") from None
     missing = {"pole", "nodea", "output"} - set(nodes)
     if missing:
         raise ModelError(f"model parameters: no node {', '.join(sorted(missing))}")
+    if any(getattr(cell, name).shape != cell.frequency.shape for name in TWO_PORT):
+        raise ModelError("model parameters: the cell's tables do not match its frequency axis")
     return parameters
 
 

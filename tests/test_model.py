@@ -8,8 +8,8 @@ import pytest
 from model import bench, tracker
 from model import filter as network_model
 from measure.ngspice import SimulationError
-from model.cell import Cubic, ModelError, Sweep, read_sweep
-from model.filter import CELLS, NODE_A, OUTPUT, POLE, CommonMode, Filter, Node
+from model.cell import Admittance, Cubic, ModelError, Sweep, read_admittance, read_sweep
+from model.filter import CELLS, NODE_A, OUTPUT, POLE, CommonMode, Filter, Node, without_cells
 
 G1 = 5e-3
 BOLTZMANN = 1.380649e-23
@@ -31,14 +31,51 @@ def write(path, rows, header=" v-sweep iout"):
     return path
 
 
+class Ideal:
+    """A cell with gm/(1 + s/(2 pi pole)) and capacitances at its inputs and outputs."""
+
+    def __init__(self, gm, pole=math.inf, cin=0.0, cout=0.0):
+        self.gm, self.pole, self.cin, self.cout = gm, pole, cin, cout
+
+    def two_port(self, frequency):
+        s = 2j * math.pi * frequency
+        return self.gm / (1 + 1j * frequency / self.pole), s * self.cin, s * self.cout, 0j
+
+
 def prototype():
     """A 100 MHz network with the prototype's nodes at code 14, close to the design's own."""
     return Filter(
         pole=Node(c0=4.44e-12, unit=0.42e-12, g=1 / 198.0),
         node_a=Node(c0=2.69e-12, unit=0.235e-12, g=3.35e-4),
-        output=Node(c0=4.62e-12, unit=0.42e-12, g=5.37e-3),
-        gm=G1,
+        output=Node(c0=4.62e-12, unit=0.42e-12, g=0.37e-3),
+        cell=Ideal(G1),
     )
+
+
+def cell_table(frequency, gm=G1):
+    return Admittance(
+        frequency,
+        np.full(len(frequency), gm, dtype=complex),
+        2j * math.pi * frequency * 0.2e-12,
+        1.2e-4 + 2j * math.pi * frequency * 0.27e-12,
+        2j * math.pi * frequency * 0.035e-12,
+    )
+
+
+def write_cell(folder, points=331, last=2e9):
+    frequency = np.geomspace(1e6, last, points)
+    cell = cell_table(frequency)
+    forward = write(
+        folder / "forward.dat",
+        zip(frequency, cell.gm.real, cell.gm.imag, cell.yin.real, cell.yin.imag),
+        " frequency gm_re gm_im yin_re yin_im",
+    )
+    reverse = write(
+        folder / "reverse.dat",
+        zip(frequency, cell.yout.real, cell.yout.imag, cell.yrev.real, cell.yrev.imag),
+        " frequency yout_re yout_im yrev_re yrev_im",
+    )
+    return forward, reverse
 
 
 # one cell, known answers
@@ -159,16 +196,118 @@ def test_common_mode_at_another_code_is_refused():
 # linear network
 
 def test_butterworth_biquad_cuts_off_at_its_natural_frequency():
-    # g_A = 0 and a far pole: H = gm²/(s² C² + s C G_B + gm²), Q = gm/G_B
+    # g_A = 0 and a far pole: H = gm²/(s² C² + s C G_B + gm²), Q = gm/G_B, where G_B is
+    # the damping cell's gm and the node's own conductance
     gm, capacitance = 5e-3, 10e-12
     network = Filter(
         pole=Node(c0=1e-18, unit=0.0, g=1 / 200.0),
         node_a=Node(c0=capacitance, unit=0.0, g=0.0),
-        output=Node(c0=capacitance, unit=0.0, g=gm * math.sqrt(2)),
-        gm=gm,
+        output=Node(c0=capacitance, unit=0.0, g=gm * (math.sqrt(2) - 1)),
+        cell=Ideal(gm),
     )
     natural = gm / (2 * math.pi * capacitance)
-    assert network_model.cutoff(network, 0, reference=1e6) == pytest.approx(natural, rel=1e-3)
+    # |H|² = 1/(1 + x⁴), 3 dB down at x⁴ = 10^0.3 - 1
+    expected = natural * (10**0.3 - 1) ** 0.25
+    assert network_model.cutoff(network, 0, reference=1e6) == pytest.approx(expected, rel=1e-4)
+
+
+def one_pole_biquad(pole):
+    # C_B/C_A = 1.8, Q = 1.34 without the pole, f0 = 93.7 MHz, gm/(1 + s/wp) in every cell
+    gm, node_a = 5e-3, 6.3e-12
+    network = Filter(
+        pole=Node(c0=1e-18, unit=0.0, g=1 / 200.0),
+        node_a=Node(c0=node_a, unit=0.0, g=0.0),
+        output=Node(c0=1.8 * node_a, unit=0.0, g=0.0),
+        cell=Ideal(gm, pole=pole),
+    )
+    return network, gm, node_a, 1.8 * node_a
+
+
+def test_one_pole_gm_gives_the_closed_form_response():
+    # H = gm(s)²/(s²·CA·CB + s·CA·gm(s) + gm(s)²), gm(s) = gm/(1 + s/wp)
+    for pole in (2.4e9, -2.4e9):
+        network, gm, node_a, output = one_pole_biquad(pole)
+        for frequency in (10e6, 60e6, 93.7e6, 140e6, 400e6):
+            s = 2j * math.pi * frequency
+            cell = gm / (1 + 1j * frequency / pole)
+            closed = cell**2 / (s**2 * node_a * output + s * node_a * cell + cell**2)
+            assert network.gain(frequency, 0) == pytest.approx(closed, rel=1e-5)
+
+
+def lagging_biquad_cutoff(natural, q, phase, reference=10e6):
+    # each integrator lags by phase·x at x = f/f0, so to first order
+    # |H|^-2 = (1 - x²·(1 + phase/Q))² + (x/Q - 2·phase·x³)², read 3 dB below the reference
+    from scipy.optimize import brentq
+
+    def d(x):
+        return (1 - x**2 * (1 + phase / q)) ** 2 + (x / q - 2 * phase * x**3) ** 2
+
+    level = 10**0.3 * d(reference / natural)
+    return natural * brentq(lambda x: d(x) - level, 1.0, 3.0, xtol=1e-12)
+
+
+@pytest.mark.parametrize("sign", [+1, -1])
+def test_pole_in_gm_moves_cutoff_and_q_as_the_closed_form_says(sign):
+    # to first order in w0·tau, a lag tau = 1/wp in every cell lowers f0 by w0·tau/(2·Q0)
+    # and raises Q, which is |H| at f0, by 2·Q0·w0·tau + w0·tau/(2·Q0); a lead (sign -1)
+    # does the opposite
+    network, gm, node_a, output = one_pole_biquad(math.inf)
+    q0, natural = math.sqrt(output / node_a), gm / (2 * math.pi * math.sqrt(node_a * output))
+    phase = 0.01 * sign
+    moved, *_ = one_pole_biquad(natural / phase)
+
+    q = q0 * (1 + 2 * q0 * phase + phase / (2 * q0))
+    shifted = natural * (1 - phase / (2 * q0))
+    assert abs(network.gain(natural, 0)) == pytest.approx(q0, rel=1e-6)
+    assert abs(moved.gain(shifted, 0)) / q0 - 1 == pytest.approx(q / q0 - 1, rel=0.03)
+
+    assert network_model.cutoff(network, 0) == pytest.approx(lagging_biquad_cutoff(natural, q0, 0.0), rel=1e-5)
+    expected = lagging_biquad_cutoff(natural, q0, phase) / lagging_biquad_cutoff(natural, q0, 0.0) - 1
+    measured = network_model.cutoff(moved, 0) / network_model.cutoff(network, 0) - 1
+    assert abs(expected) > 0.005
+    assert measured == pytest.approx(expected, rel=0.05)
+
+
+def test_cells_inside_the_node_law_are_not_counted_twice():
+    # the node_caps bench reads each node with its cells in place: input capacitance cin
+    # at each cell's input, cout at its output and the damping cell's gm at the output
+    rest = [Node(4.4e-12, 0.42e-12, 1 / 200.0, 27e-12), Node(1.7e-12, 0.235e-12, 1.5e-4, 27e-12),
+            Node(3.6e-12, 0.42e-12, 1.6e-4, 27e-12)]
+    cin, cout = 0.2e-12, 0.27e-12
+    read = [
+        replace(rest[0], c0=rest[0].c0 + cin),
+        replace(rest[1], c0=rest[1].c0 + 2 * cout + cin),
+        replace(rest[2], c0=rest[2].c0 + 2 * cout + 2 * cin, g=rest[2].g + G1),
+    ]
+    model = Filter(*without_cells(read, Ideal(G1, cin=cin, cout=cout), 10e6), Ideal(G1, cin=cin, cout=cout))
+    lumped = Filter(*read[:2], replace(read[2], g=rest[2].g), Ideal(G1))
+    twice = Filter(*read, Ideal(G1, cin=cin, cout=cout))
+    for frequency in (10e6, 100e6, 300e6):
+        assert model.matrix(frequency, 20) == pytest.approx(lumped.matrix(frequency, 20), rel=1e-12, abs=1e-12)
+    assert network_model.cutoff(model, 20) == pytest.approx(network_model.cutoff(lumped, 20), rel=1e-6)
+    assert network_model.cutoff(twice, 20) < 0.97 * network_model.cutoff(model, 20)
+
+
+def test_bank_switch_adds_its_loss():
+    # a unit behind a switch: Re(s·C/(1 + s·tau)) = w²·tau·C/(1 + w²·tau²)
+    node = Node(c0=1e-12, unit=0.42e-12, g=1e-4, tau=26e-12)
+    omega = 2 * math.pi * 100e6
+    value = node.admittance(1j * omega, 17)
+    capacitance = 17 * 0.42e-12
+    assert value.real - 1e-4 == pytest.approx(omega**2 * 26e-12 * capacitance / (1 + (omega * 26e-12) ** 2))
+    assert value.imag == pytest.approx(omega * 1e-12 + omega * capacitance / (1 + (omega * 26e-12) ** 2))
+
+
+def test_node_law_takes_the_switch_from_the_code_63_conductance():
+    omega = 2 * math.pi * 10e6
+    added = omega**2 * 26e-12 * 63 * 420e-15 * 1e6
+    log = f"c0_output_ff = 4500\nunit_output_ff = 420\ng0_output_us = 160\ng63_output_us = {160 + added}\n"
+    node = bench.node_law(log, "output")
+    assert node.tau == pytest.approx(26e-12, rel=1e-6)
+    assert node.g == pytest.approx(160e-6) and node.c0 == pytest.approx(4.5e-12)
+    swapped = f"c0_output_ff = 4500\nunit_output_ff = 420\ng0_output_us = {160 + added}\ng63_output_us = 160\n"
+    with pytest.raises(ModelError, match="loses"):
+        bench.node_law(swapped, "output")
 
 
 def test_cutoff_falls_with_code_and_the_nearest_code_is_picked():
@@ -300,9 +439,11 @@ def test_parameters_round_trip_and_refuse_a_missing_node():
     nodes = {"pole": network.pole, "nodea": network.node_a, "output": network.output}
     common = CommonMode(14, 5e-3, frequency, np.ones((5, 3, 3), dtype=complex) * (1 + 2j))
     sweep = cubic_sweep(-0.6e-3, common=np.zeros(601))
-    parameters = tracker.Parameters("tt", sweep, 5e-3, nodes, spectrum, spectrum, common)
+    cell = cell_table(np.geomspace(1e6, 2e9, 40))
+    parameters = tracker.Parameters("tt", sweep, 5e-3, nodes, cell, spectrum, spectrum, common)
     again = tracker.from_json(parameters.to_json())
-    assert again.network() == parameters.network()
+    for frequency in (10e6, -5e6, 100e6):
+        assert np.array_equal(again.network().matrix(frequency, 14), parameters.network().matrix(frequency, 14))
     assert np.array_equal(again.common.impedance, common.impedance)
     broken = parameters.to_json().replace('"nodea"', '"node_b"')
     with pytest.raises(ModelError, match="nodea"):
@@ -321,6 +462,103 @@ def test_bench_without_its_environment_fails(monkeypatch, capsys):
     assert "not set" in capsys.readouterr().err
 
 
+def test_cell_tables_are_read(tmp_path):
+    cell = read_admittance(*write_cell(tmp_path))
+    gm, yin, yout, yrev = cell.two_port(100e6)
+    assert gm == pytest.approx(G1)
+    assert yout.real == pytest.approx(1.2e-4) and yout.imag == pytest.approx(2 * math.pi * 100e6 * 0.27e-12, rel=1e-4)
+    assert yin.imag == pytest.approx(2 * math.pi * 100e6 * 0.2e-12, rel=1e-4)
+    assert cell.two_port(-5e6)[2] == pytest.approx(np.conj(cell.two_port(5e6)[2]))
+    with pytest.raises(ModelError, match="outside"):
+        cell.two_port(3e9)
+
+
+def test_missing_cell_table_fails(tmp_path):
+    forward, reverse = write_cell(tmp_path)
+    reverse.unlink()
+    with pytest.raises(ModelError, match="cannot read"):
+        read_admittance(forward, reverse)
+
+
+@pytest.mark.parametrize(
+    "garble, message",
+    [
+        (lambda text: text.replace("e-03", "e-O3", 1), "not numeric"),
+        (lambda text: text.replace("\n", "\n 1.0\n", 2)[::1], "columns"),
+        (lambda text: text[:-25], "truncated"),
+        (lambda text: text.replace("gm_re gm_im", "gm_im gm_re"), "header"),
+        (lambda text: "\n".join(text.splitlines()[:200]) + "\n", "needs"),
+        (lambda text: "\n".join(text.splitlines()[:1] + text.splitlines()[1:][::-1]) + "\n", "does not increase"),
+        (lambda text: text.replace(" 5.00000000e-03", "-5.00000000e-03"), "delivers"),
+        (lambda text: "", "empty"),
+    ],
+)
+def test_garbled_or_truncated_cell_table_fails(tmp_path, garble, message):
+    forward, reverse = write_cell(tmp_path)
+    forward.write_text(garble(forward.read_text()))
+    with pytest.raises(ModelError, match=message):
+        read_admittance(forward, reverse)
+
+
+def test_cell_tables_on_different_axes_fail(tmp_path):
+    forward, _ = write_cell(tmp_path)
+    other = tmp_path / "other"
+    other.mkdir()
+    _, reverse = write_cell(other, points=301)
+    with pytest.raises(ModelError, match="axis"):
+        read_admittance(forward, reverse)
+
+
+def test_ac_bench_runs_at_a_given_code():
+    text = bench.fixed_code(bench.assemble(bench.AC, Path("/h.sp"), Path("/n.spice")), 23)
+    assert "find_code" not in text and "set code = 23" in text
+    assert text.index("set code = 23") < text.index("ac dec 50")
+    with pytest.raises(ModelError, match="6-bit"):
+        bench.fixed_code(text, 64)
+    with pytest.raises(ModelError, match="find_code"):
+        bench.fixed_code(text, 23)
+
+
+def test_node_caps_is_read_on_both_sides():
+    text = bench.both_sides(bench.NODE_CAPS.read_text())
+    assert "imag(i(v{$node}n) - i(v{$node}p))/2/(2*pi*10e6)" in text
+    assert "real(i(v{$node}n) - i(v{$node}p))/2" in text
+    with pytest.raises(ModelError, match="both sides"):
+        bench.both_sides(text)
+    with pytest.raises(ModelError, match="frequency"):
+        bench.both_sides(bench.NODE_CAPS.read_text().replace("10e6 10e6", "20e6 20e6"))
+
+
+@pytest.mark.parametrize("model, measured", [(101e6, 100e6), (99e6, 100e6)])
+def test_cutoff_error_is_its_size_on_either_side(model, measured):
+    assert bench.cutoff_error(model, measured) == pytest.approx(1.0)
+
+
+def test_cutoff_error_without_a_transistor_cutoff_fails():
+    with pytest.raises(ModelError, match="cutoff"):
+        bench.cutoff_error(100e6, 0.0)
+
+
+@pytest.mark.parametrize("worst", [3, 60])
+def test_cutoff_map_picks_the_benches_codes_and_the_worst(worst):
+    # cutoffs 2500 MHz/(10 + code): codes 40 and 15 fall on 50 and 100 MHz, code 7 is
+    # 1.96 % from 150 MHz; the model is 0.1 % high, 0.3 % high at code 40 and 0.8 % low at one code
+    from model import cutoffs
+
+    transistors = {code: 2500e6 / (10 + code) for code in range(64)}
+    model = {code: value * 1.001 for code, value in transistors.items()}
+    model[40] = transistors[40] * 1.003
+    model[worst] = transistors[worst] * 0.992
+    rows, picked, largest = cutoffs.compare(model, transistors)
+    assert len(rows) == 64
+    assert picked[50e6] == (40, pytest.approx(0.3))
+    assert picked[100e6] == (15, pytest.approx(0.1))
+    assert picked[150e6] == (7, pytest.approx(0.1))
+    assert largest == (worst, pytest.approx(0.8))
+    with pytest.raises(ModelError, match="no transistor"):
+        cutoffs.compare(model, {})
+
+
 def test_volterra_agrees_with_a_time_domain_run():
     # the same network and cubic cells integrated in time; the products read by DFT over
     # 400 ns after 200 ns of settling, coherent for 40, 45, 50 and 55 MHz. At -66 dBc the
@@ -333,7 +571,7 @@ def test_volterra_agrees_with_a_time_domain_run():
     model = network_model.im3(network, code, cubic_sweep(g3), amplitude, f1, f2)
 
     capacitance = [node.c0 + code * node.unit for node in (network.pole, network.node_a, network.output)]
-    gm = network.gm
+    gm = network.cell.gm
 
     def cell(v):
         return gm * v + g3 * v**3
@@ -344,7 +582,7 @@ def test_volterra_agrees_with_a_time_domain_run():
         return [
             network.pole.g * (source - pole) / capacitance[0],
             (cell(pole) + cell(-output) - network.node_a.g * node_a) / capacitance[1],
-            (cell(node_a) + cell(-output) + gm * output - network.output.g * output) / capacitance[2],
+            (cell(node_a) + cell(-output) - network.output.g * output) / capacitance[2],
         ]
 
     time = np.arange(0, 4000) * 0.1e-9 + 200e-9
@@ -372,7 +610,7 @@ def test_iip3_of_a_cubic_filter_is_flat_and_follows_its_im3():
     common = CommonMode(14, 0.0, frequency, np.zeros((4, 3, 3), dtype=complex))
     parameters = tracker.Parameters(
         "tt", cubic_sweep(-0.07e-3, span=1.5, common=np.zeros(1501)), 0.0,
-        {"pole": network.pole, "nodea": network.node_a, "output": network.output},
+        {"pole": network.pole, "nodea": network.node_a, "output": network.output}, network.cell,
         tracker.Spectrum(frequency, np.ones(4)), tracker.Spectrum(frequency, np.ones(4)), common,
     )
     code, rows = curves.im3_curve(parameters, levels=[-24.0, -18.0, -12.0])

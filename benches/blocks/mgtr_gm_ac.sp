@@ -1,0 +1,79 @@
+mgtr_gm ac: differential transadmittance, input and output admittance against frequency, outputs held at vcm
+.include ../../design/bias_mirror.spice
+.include ../../design/cmfb_dda.spice
+.include ../../design/mgtr_gm.spice
+
+vsup vdd 0 {vdd}
+ibias vdd ibias 50u
+xbias ibias vbn vbp vcas vcm vdd 0 bias_mirror
+
+* differential drive on a copy of vcm, each pin's current read through its own source
+vd vd 0 dc 0 ac 0
+ecmi cmi 0 vcm 0 1
+einp inp_s cmi vd 0 0.5
+einn inn_s cmi vd 0 -0.5
+vip inp_s inp 0
+vin inn_s inn 0
+
+* outputs held at vcm, so that the cell's own loop sees its reference
+ecm vref 0 vcm 0 1
+vop outp vref dc 0 ac 0
+von outn vref dc 0 ac 0
+
+xdut inp inn outp outn vctl vctl vbn vbp vcm vdd 0 mgtr_gm
+
+.control
+op
+let idd_ma = -i(vsup)*1e3
+let vcm_v = v(vcm)
+let vct_v = v(xdut.vct)
+let vls_v = v(xdut.vls)
+let vtg_v = v(xdut.vtg)
+let vctl_v = v(vctl)
+print idd_ma vcm_v vct_v vls_v vtg_v vctl_v
+if vls_v < 0.3
+  echo "Error: the secondary pair's gate-shift servo sits at zero"
+end
+if vtg_v < 0.3
+  echo "Error: the main-pair tail gate sits at zero"
+end
+
+set wr_singlescale
+set wr_vecnames
+
+* forward: inputs driven at 1 v differential, outputs held; gm is the differential
+* current delivered into the outputs, yin the differential current drawn from the inputs
+alter vd ac = 1
+ac dec 100 1e6 2e9
+let gm_re = real(i(vop) - i(von))
+let gm_im = imag(i(vop) - i(von))
+let yin_re = real(i(vip) - i(vin))
+let yin_im = imag(i(vip) - i(vin))
+wrdata mgtr_gm_ac_forward.dat gm_re gm_im yin_re yin_im
+meas ac gm10 find gm_re at=10e6
+meas ac gm100_re find gm_re at=100e6
+meas ac gm100_im find gm_im at=100e6
+let gm10_ms = gm10*1e3
+let gm100_ms = sqrt(gm100_re^2 + gm100_im^2)*1e3
+let gm100_deg = 180/pi*atan(gm100_im/gm100_re)
+print gm10_ms gm100_ms gm100_deg
+destroy all
+alter vd ac = 0
+
+* reverse: outputs driven at 1 v differential, inputs held; yout is the differential
+* current into the outputs, yrev the differential current drawn from the inputs
+alter vop ac = 0.5
+alter von ac = -0.5
+ac dec 100 1e6 2e9
+let yout_re = real(i(von) - i(vop))
+let yout_im = imag(i(von) - i(vop))
+let yrev_re = real(i(vip) - i(vin))
+let yrev_im = imag(i(vip) - i(vin))
+wrdata mgtr_gm_ac_reverse.dat yout_re yout_im yrev_re yrev_im
+meas ac gout10 find yout_re at=10e6
+meas ac bout10 find yout_im at=10e6
+let gout10_us = gout10*1e6
+let cout10_ff = bout10/(2*pi*10e6)*1e15
+print gout10_us cout10_ff
+.endc
+.end
