@@ -5,32 +5,60 @@ against tone level, the cutoff of every code and the input-referred noise agains
 about a second. It takes every parameter from block benches that run through signoff at the
 corner being judged, on the same netlists as the filter's rows (the extracted mgtr_gm core,
 the other blocks as schematics). The model bench compares it with the transistors' own
-two-tone at each corner, and the row model_im3 holds the difference to 3 dB.
+two-tone at the same code at each corner, and the row model_im3 holds the difference to 3 dB.
 
 ## Equations
 
-The filter is three differential nodes: the pole node after R1, node A and the output. Each
-node has a per-side capacitance that follows the bank law C(k) = c0 + k·Cu and a per-side
-conductance g. With the differential current I = i(outp) − i(outn) that a cell delivers, the
-node equations are
+The filter is three differential nodes: the pole node after R1, node A and the output. The
+linear part is the node matrix M(f) of model.filter.Filter, in per-side admittances, with
+M·v = i for differential node voltages v and differential currents i (p minus n) into the
+nodes. It is the sum of two parts:
 
-| node | equation |
+| part | what it holds | taken from |
+|---|---|---|
+| node law, diagonal | g + s·c0 + k·Cu·s/(1 + s·τ): the bank, the wires, the cross capacitors to vctl, the mixer load, R1 with Rs at the pole node | node_caps, less the four cells' part of each node at 10 MHz |
+| cell two-ports | gm(f), yin(f), yout(f) and yrev(f) of each of the four cells, stamped at its input and output nodes | the cell's ac bench |
+
+k is the code and τ the time constant of a bank switch with its unit, so a unit that is
+switched in adds the loss ω²·τ·Cu as well as its capacitance. τ is 27 ps on every bank at tt
+(from g63 − g0 of node_caps, see Parameters). The loss lowers the biquad's Q and with it the
+cutoff, and it is the largest of the terms that a flat g1 leaves out. A cell with input
+node a (input sign σ, −1 where the inputs are crossed, as on Gfb and Gd) and output node b
+adds
+
+| matrix entry | added |
 |---|---|
-| pole | (s·C1(k) + G1)·v1 = G1·vs |
-| A | (s·CA(k) + gA)·vA = Gm1(v1) + Gfb(−vout) |
-| output | (s·CB(k) + gB)·vout = Gm2(vA) + [Gd(−vout) + gm·vout] |
+| M[a, a] | yin |
+| M[a, b] | σ·yrev |
+| M[b, a] | −σ·gm |
+| M[b, b] | yout |
 
-where vs is the source's open-circuit differential voltage and G1 = 1/(Rs + R1). gB holds the
-damping cell's own transconductance, as the node_caps bench reads it, so only Gd's nonlinear
-part appears in the last line. The linear part is the matrix M(s) of model.filter.Filter, and
-H(s) = vout/vs = G1·[M⁻¹]out,pole. The cutoff of a code is the last falling crossing of
-|H(f)| with 3 dB below |H(10 MHz)|, as in the tracking bench.
+so the damping cell Gd, whose input and output are both on the output node, adds
+yout + yin − yrev + gm there. gm is the differential current that a cell delivers into held
+outputs per volt at its input, yin the current that it draws from its inputs, yout the
+current into its outputs per volt across them, and yrev the current drawn from held inputs
+per volt at the outputs (the input-to-output overlap capacitances of the main pair, about
+35 fF per side). At a negative frequency (the beat f1 − f2) the cell's values are
+conjugated.
+
+The node_caps bench drives each node with the others held, so its reading holds every cell
+on that node, Gd's gm at the output included. The model takes from each node's law, at
+10 MHz, the real and imaginary part of the cells' diagonal entries above, as a conductance
+and a capacitance, and adds the cells back through their own two-ports at every frequency.
+Nothing is counted twice, and at 10 MHz the matrix equals the reading. The off-diagonal
+entries (gm and yrev) are not in any node_caps figure.
+
+H(f) = vout/vs = G1·[M⁻¹]out,pole, where vs is the source's open-circuit differential voltage
+and G1 = 1/(Rs + R1) is the pole node's law without Gm1's input (200.0 Ω for Rs + R1 at tt).
+The cutoff of a code is the last falling crossing of |H(f)| with 3 dB below |H(10 MHz)|
+below 2 GHz, as the ac and tracking benches measure it.
 
 Each transconductor is the polynomial i = g0 + g1·v + g2·v² + g3·v³, fitted by least squares
 to the cell's DC sweep over the span that its own input covers, the two-tone peak |V1| + |V2|
-from the linear solution. The fitted g3 depends on the span, so each cell gets its own. The
-model bench prints the widest span and the rms residual of its fit (±0.48 V and 2.74 µA at tt
-on the present cell).
+from the linear solution. The fitted g3 depends on the span, so each cell gets its own. Only
+g2 and g3 of the fit are used, because the linear part is the cell's two-port. The model
+bench prints the widest span and the rms residual of its fit (±0.46 V and 2.39 µA at tt on
+the present cell, at code 16).
 
 IM3 is the third-order Volterra term. Each cell's input phasors V1, V2 at f1 and f2 give a
 current (3/4)·g3·V1²·V2* at 2f1 − f2, which reaches the output through [M⁻¹]out,node of the node
@@ -64,41 +92,70 @@ where they settle, g1 moves by only 0.27 to 0.68 mS/V over the corners. The term
 | g1, g2, g3 | benches/blocks/mgtr_gm_dc.sp, one cell with its own bias_mirror, outputs held at vcm, sweep ±1.2 V differential at vcm | least-squares cubic over each cell's span; small-signal g1 over ±50 mV |
 | h2 | the same sweep's common-mode output current | least-squares quadratic over each cell's span |
 | dg1/dvcm | the same deck's sweeps at vcm ± 30 mV | small-signal g1 at each, over 60 mV |
-| c0, Cu, g of each node | benches/node_caps.sp, the whole filter with each node driven differentially at 10 MHz and codes 0 and 63 | imaginary and real part of the node admittance; g is the mean of the two codes |
-| common-mode impedances | benches/cm_impedance.sp, the whole filter at the model's own 100 MHz code, common-mode current into each side of node A and of the output, 1 MHz to 1 GHz | common-mode voltage of both nodes per ampere |
+| c0, Cu, g, τ of each node | benches/node_caps.sp, the whole filter with each node driven differentially at 10 MHz and codes 0 and 63, read as the mean of the node's two sides | imaginary and real part of the node admittance at code 0 and its growth to code 63; τ = (g63 − g0)/(ω²·63·Cu) |
+| gm, yin, yout, yrev | benches/blocks/mgtr_gm_ac.sp, one cell with its own bias_mirror, outputs held at vcm, 1 MHz to 2 GHz at 100 points a decade | the differential two-port, forward (inputs driven) and reverse (outputs driven) |
+| common-mode impedances | benches/cm_impedance.sp, the whole filter at the twotone bench's code, common-mode current into each side of node A and of the output, 1 MHz to 1 GHz | common-mode voltage of both nodes per ampere |
 | cell noise | benches/blocks/mgtr_gm_noise.sp, one cell with its inputs at vcm, outputs into 10 Ω noiseless | differential output current density, 1 MHz to 1 GHz |
 | R1 noise | benches/blocks/rcpole_noise.sp, rcpole with 50 Ω noiseless source resistors, output shorted | differential short-circuit current density |
 
-The pole node's conductance gives R1 back (198 Ω for Rs + R1 at tt). Noise is summed as
-uncorrelated currents: R1 at the pole node, two cells at node A and two at the output, each
-cell with its own bias_mirror. The model bench writes every parameter into
-model_parameters.json in its run folder, which the curve targets read. Nothing is taken from
-the transistors' two-tone run, which the bench makes only to compare.
+The node_caps bench prints the p side of each node alone. The extracted cell's parasitics are
+not symmetric, so at tt the p side gives the output node a c0 of 4913 fF (`make bench
+BENCH=node_caps CORNER=tt`) where the mean of both sides gives 4517 fF (node_caps.log of the
+model bench's run), and node A 2577 fF against 2505 fF. The model bench therefore runs the
+node_caps deck with its two reading lines changed to the mean of both sides, and fails if the
+deck no longer holds those lines or its 10 MHz point.
+
+Noise is summed as uncorrelated currents: R1 at the pole node, two cells at node A and two at
+the output, each cell with its own bias_mirror. The model bench writes every parameter into
+model_parameters.json in its run folder, which the curve targets read. From the transistors'
+two-tone run only its code is taken, so that the model and the transistors are compared at
+one code.
 
 ## Agreement with the transistors
 
-From `make signoff` (`signoff run signoff/tracker.toml`, row model_im3), extracted core. The
-model picks its own 100 MHz code from its cutoffs, and the twotone bench picks its code by the
-AC search. The row is met at every corner.
+The model bench takes the code that the twotone bench's own search picked, runs the ac bench
+at that code (its search replaced by the code pins) for the transistors' cutoff, and
+evaluates the model at the same code. It prints model_fc_err_pct, the size of the cutoff
+error in percent, beside im3_err_db of the row model_im3. `python3 -m model.cutoffs --run
+FOLDER` then runs the ac bench at every code from the header and cells that a model bench
+run left in FOLDER (build/signoff/tracker.sim.model/spec/model/CORNER after `make bench
+BENCH=model CORNER=CORNER`) and prints the model's cutoff error at each code, at the codes
+whose transistor cutoffs lie nearest 50, 100 and 150 MHz, and the worst.
 
-| corner | model code | twotone code | model IM3 | without the common-mode path | transistors | im3_err_db | model noise at 10 MHz | noise row |
-|---|---|---|---|---|---|---|---|---|
-| tt | 17 | 16 | -45.04 dBc | -45.07 dBc | -45.36 dBc | 0.32 | 5.00 nV/rtHz | 6.21 |
-| ss_cold | 12 | 11 | -48.24 dBc | -48.31 dBc | -46.48 dBc | 1.77 | 5.37 nV/rtHz | 5.96 |
-| ff_hot | 22 | 21 | -42.18 dBc | -42.18 dBc | -42.79 dBc | 0.61 | 4.42 nV/rtHz | 6.54 |
-| ss_hot | 10 | 9 | -47.43 dBc | -47.48 dBc | -45.31 dBc | 2.12 | 6.06 nV/rtHz | 7.31 |
-| ss_cold_rlow | 24 | 23 | -39.55 dBc | -39.61 dBc | -38.51 dBc | 1.04 | 4.74 nV/rtHz | 5.30 |
+The table below comes from `make bench BENCH=model CORNER=...` at each locked corner, each
+followed by `python3 -m model.cutoffs`, on the extracted mgtr_gm core with the other blocks
+as schematics. `make signoff` was not run on this model.
 
-The model's cutoff runs about 3 % above the transistors' (98.6 MHz from the model against
-95.6 MHz on the tracking bench at code 17, tt), so it takes the next code at every corner. Its
-noise is 10 to 32 % low, most at ff_hot. The cell noise bench gives each cell its own
-bias_mirror, while the filter shares one among four cells, and the node-to-gate capacitors of
-the top level are not in the cell bench. The noise row is judged on the transistors alone.
+| corner | twotone code | model code | ac cutoff | model cutoff | error | worst error, 64 codes | error at the 50 / 150 MHz codes |
+|---|---|---|---|---|---|---|---|
+| tt | 16 | 16 | 99.59 MHz | 99.65 MHz | 0.056 % | 0.105 % (code 14) | 0.064 % (44) / 0.094 % (7) |
+| ss_cold | 11 | 11 | 101.20 MHz | 101.21 MHz | 0.009 % | 0.049 % (code 30) | 0.031 % (34) / 0.020 % (4) |
+| ff_hot | 21 | 21 | 100.80 MHz | 100.94 MHz | 0.140 % | 0.184 % (code 63) | 0.133 % (55) / 0.136 % (10) |
+| ss_hot | 9 | 9 | 102.11 MHz | 102.21 MHz | 0.105 % | 0.113 % (code 3) | 0.053 % (30) / 0.113 % (3) |
+| ss_cold_rlow | 23 | 23 | 100.71 MHz | 100.70 MHz | 0.012 % | 0.050 % (code 56) | 0.002 % (60) / 0.025 % (12) |
+
+| corner | model IM3 | without the common-mode path | transistors | im3_err_db | model_im3 (at most 3 dB) | model noise at 10 MHz |
+|---|---|---|---|---|---|---|
+| tt | -46.61 dBc | -46.63 dBc | -45.36 dBc | 1.25 | met | 5.05 nV/rtHz |
+| ss_cold | -49.98 dBc | -50.04 dBc | -46.48 dBc | 3.51 | missed | 5.42 nV/rtHz |
+| ff_hot | -43.55 dBc | -43.55 dBc | -42.79 dBc | 0.76 | met | 4.50 nV/rtHz |
+| ss_hot | -48.95 dBc | -48.98 dBc | -45.31 dBc | 3.64 | missed | 6.14 nV/rtHz |
+| ss_cold_rlow | -40.96 dBc | -41.01 dBc | -38.51 dBc | 2.45 | met | 4.79 nV/rtHz |
+
+The model now picks the twotone bench's code at every corner, and its cutoff lies within
+0.19 % of the ac bench's at every code. Its IM3 is lower than the transistors' at every
+corner, by 0.8 to 3.6 dB, and the row model_im3 is missed at ss_cold and ss_hot (see
+Limits). Its noise is low because the cell noise bench gives each cell its own bias_mirror, while the filter shares one among four cells, and the
+node-to-gate capacitors of the top level are not in the cell bench. The noise row is judged
+on the transistors alone.
 
 ## Curves
 
 The curve targets read the parameters of the last `make signoff` (build/signoff/tracker/spec/model).
-The tables below were printed by those targets after the last `make signoff` (extracted core).
+The tables and plots below were printed by those targets after a `make signoff` that ran the
+model with a flat g1 and the p-side node laws, before the cells' two-ports and the bank loss
+entered the network (extracted core). They have not been redrawn on the present model, so the
+2 to 3 % cutoff errors in the second table belong to that model.
 
 `make im3-levels` reruns the twotone bench at tt at −24, −18, −15, −12, −9 and −6 dBm per tone
 (`python3 -m model.levels`), and `make iip3` draws doc/model_im3.png from the model at tt with
@@ -135,7 +192,16 @@ The Volterra series stops at third order. A time-domain run of the same network 
 cells (tests/test_model.py) agrees within 0.07 dB at −66 dBc, and reads 0.7 dB higher than the
 series at −46 dBc, where fifth-order regrowth through the loop begins to count. Mismatch
 between the four cells and the banks' own nonlinearity (Design review, R19, 48 dB below the
-row) are not modelled, and the cells' g1 is taken at DC, so the cell's own phase at f0 shows
-only through the cutoff error above. dg1/dvcm is taken from DC sweeps, in which both servos of the cell
+row) are not modelled. dg1/dvcm is taken from DC sweeps, in which both servos of the cell
 settle. At the beat the main tail's gate is held by its 200 kΩ filter (about 0.5 MHz), so the
 slope that the cells see there is not the one that the model carries.
+
+The DC sweep holds the cell's outputs at vcm, so the polynomial carries nothing of a cell's
+own output swing (0.54 V peak at node A, 0.45 V at the output), while the loads, the main
+pair's drains and the common-mode loop make third-order current from it. With the cutoff now
+within 0.15 % at the twotone bench's code, this is the largest error left: the model reads
+0.8 to 3.6 dB lower IM3 than the transistors at every corner (table above).
+
+The cell's two-ports come from one cell with its own bias_mirror and its own vctl, while in
+the filter two cells share a node's vctl and the four share one bias_mirror, so the cells'
+operating points in the filter differ slightly from the bench's.
