@@ -20,7 +20,7 @@ ecm vref 0 vcm 0 1
 vop outp vref dc 0 ac 0
 von outn vref dc 0 ac 0
 
-xdut inp inn outp outn vctl vctl vbn vbp vcm vdd 0 mgtr_gm
+xdut inp inn outp outn vctl vctl vint vbn vbp vcm vdd 0 mgtr_gm
 
 .control
 op
