@@ -1,4 +1,4 @@
-mgtr_gm ac: differential transadmittance, input and output admittance against frequency, outputs held at vcm
+mgtr_gm ac: differential transadmittance, input and output admittance against frequency, outputs' common mode left to the cell's own loop
 .include ../../design/bias_mirror.spice
 .include ../../design/cmfb_dda.spice
 .include ../../design/mgtr_gm.spice
@@ -15,10 +15,14 @@ einn inn_s cmi vd 0 -0.5
 vip inp_s inp 0
 vin inn_s inn 0
 
-* outputs held at vcm, so that the cell's own loop sees its reference
-ecm vref 0 vcm 0 1
-vop outp vref dc 0 ac 0
-von outn vref dc 0 ac 0
+* outputs held differentially about a floating node, so that no common-mode current
+* flows and the cell's own loop sets the outputs' common mode through its loads, which
+* then carry the main pair's current as they do in the filter
+vdo vdo 0 dc 0 ac 0
+eop outp_s ocm vdo 0 0.5
+eon outn_s ocm vdo 0 -0.5
+vop outp outp_s 0
+von outn outn_s 0
 
 xdut inp inn outp outn vctl vctl vint vbn vbp vcm vdd 0 mgtr_gm
 
@@ -30,7 +34,11 @@ let vct_v = v(xdut.vct)
 let vls_v = v(xdut.vls)
 let vtg_v = v(xdut.vtg)
 let vctl_v = v(vctl)
-print idd_ma vcm_v vct_v vls_v vtg_v vctl_v
+let ocm_mv = 1000*(v(ocm) - v(vcm))
+print idd_ma vcm_v vct_v vls_v vtg_v vctl_v ocm_mv
+if abs(ocm_mv) > 30
+  echo "Error: the outputs' common mode is more than 30 mV from vcm"
+end
 if vls_v < 0.3
   echo "Error: the secondary pair's gate-shift servo sits at zero"
 end
@@ -62,8 +70,7 @@ alter vd ac = 0
 
 * reverse: outputs driven at 1 v differential, inputs held; yout is the differential
 * current into the outputs, yrev the differential current drawn from the inputs
-alter vop ac = 0.5
-alter von ac = -0.5
+alter vdo ac = 1
 ac dec 100 1e6 2e9
 let yout_re = real(i(von) - i(vop))
 let yout_im = imag(i(von) - i(vop))

@@ -13,11 +13,10 @@ ecmi cmc 0 vcm 0 1
 einp inp cmc vd 0 0.5
 einn inn cmc vd 0 -0.5
 
-* outputs held at vcm through noiseless resistors, so the cell's own
-* common-mode loop sees its reference and the output current is read
-ecm vref 0 vcm 0 1
-vop outp_i vref 0
-von outn_i vref 0
+* outputs shorted differentially through noiseless resistors to a floating node, so
+* the cell's own loop sets their common mode and the loads carry the main pair's current
+vop outp_i ocm 0
+von outn_i ocm 0
 rop outp outp_i 100 noisy=0
 ron outn outn_i 100 noisy=0
 
