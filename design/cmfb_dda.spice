@@ -2,15 +2,15 @@
 
 * sense pairs, outp and outn each against vcm, summed at d1 and d2
 * The tails are split with the degeneration between the sources, so it drops no dc
-* voltage at the low-supply corners. The sense gates sit on the filter nodes and their
-* capacitance changes as a pair steers, so the pairs are small and degenerated well
-* beyond node a's peak of 0.27 V per side.
-xm1p d1 outp s1p vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1
-xm2p d2 vcm s2p vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1
-xm1n d1 outn s1n vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1
-xm2n d2 vcm s2n vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1
-xrdgp s1p s2p vss sky130_fd_pr__res_high_po w=0.35 l=39 m=1
-xrdgn s1n s2n vss sky130_fd_pr__res_high_po w=0.35 l=39 m=1
+* voltage at the low-supply corners. Each pair stays linear beyond node a's peak of
+* 0.27 V per side, because the sense gates sit on the filter nodes and their
+* capacitance changes as a pair steers.
+xm1p d1 outp s1p vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1 m=1
+xm2p d2 vcm s2p vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1 m=1
+xm1n d1 outn s1n vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1 m=1
+xm2n d2 vcm s2n vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1 m=1
+xrdgp s1p s2p vss sky130_fd_pr__res_high_po w=0.35 l=26 m=1
+xrdgn s1n s2n vss sky130_fd_pr__res_high_po w=0.35 l=26 m=1
 
 * tails long for matching, because their mismatch appears across the degeneration
 xt1p s1p vbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=1 m=1
