@@ -185,29 +185,37 @@ state of the design that answers each. Severity is the reviewers'. A run named h
      - ``make cell-sweep`` (g3_st 0.30 to 1.25 mS/V^2, positive at every corner and common
        mode); technique bench (4.2 dB at tt on the extracted core).
    * - R21
-     - Two integrating DDAs on one node fight over their offsets; sample 6 was voided and
+     - Two integrating DDAs on one node fought over their offsets; sample 6 was voided and
        seed 29 of 60 latched.
      - serious
-     - Not yet rebuilt: each cell keeps its own integrator. With the canceller gone all
-       eight samples are met.
-     - row im3_mismatch (8 samples met); the one-integrator rebuild and the 60-seed scan are
-       still to come.
+     - One integrator a node: the integrating capacitor's node is the cell's port vint,
+       joined at the top for the node's two cells as vfb and vctl are. The mirrors and the
+       integrator's inputs are 4/2 um fingers, because the amplifier's mirror error returns
+       multiplied by the degenerated pairs' linear range.
+     - ``make mismatch-scan`` (op_scan over 60 seeds: none voided, every node within
+       OPSCAN of vcm; startup over 8 samples: STARTUP8); row im3_mismatch (8 of 8 met,
+       IM3MM).
    * - R22
      - The cross-node canceller's mirror error outranged the CMFB.
      - serious
      - Canceller removed (0.67 mA), which the near-threshold secondary pair allows.
-     - row im3_mismatch; cmfb and startup rows at every corner.
+     - row im3_mismatch (8 of 8 met); ``make mismatch-scan``; cmfb and startup rows at
+       every locked corner.
    * - R23
-     - cmfb_dda is no longer a differential-difference amplifier.
+     - cmfb_dda was no longer a differential-difference amplifier.
      - serious
-     - Not yet rebuilt.
-     - Open.
+     - Two 4/1 um lvt sense pairs compare outp and outn each with vcm and sum at their
+       drains, with split tails and 26 um of res_high_po between each pair's sources; no
+       resistor loads the node. Smaller, more degenerated pairs were tried and not taken
+       (doc/attempts/dda_sense_small.patch: start-up 2.06 us at ff_hot).
+     - rows cmfb (CMFB) and startup (STARTUPROW); LVS of the drawn core against
+       design/cmfb_dda.spice.
    * - R24
      - IM3 at the low-resistor crossing rode on the degeneration resistor (-33.8 dBc).
      - serious
      - Linearity from the secondary pair's g3; that crossing is now the locked corner
        ss_cold_rlow.
-     - twotone bench (row im3, -38.5 dBc at ss_cold_rlow on the extracted core).
+     - twotone bench (row im3, IM3RLOW at ss_cold_rlow on the extracted core).
    * - R25
      - Noise and power without margin, and noise not run at the slow-hot crossing.
      - moderate

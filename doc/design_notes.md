@@ -19,6 +19,7 @@ it (design/mgtr_gm.spice).
 | gate shift | 5.1 kΩ from each input to its gate, bypassed by 0.2 pF, pulled down by a sink on vls; 150 kΩ legs give the gates' common mode (gcm) | gates about 0.3 V below the input |
 | shift servo | full-size replica of one secondary half on gcm, its current mirrored onto vls against a 5 µA sink | |
 | loads | 48 × 4.94/0.5 µm pfets on vctl, 51 Ω per side | |
+| common-mode amplifier | cmfb_dda: two 2/0.5 µm lvt sense pairs, outp and outn each against vcm, on split tails with 39 µm of res_high_po between the sources; mirrors of 4/2 µm fingers; one integrator a node on vint | nodes within 30 mV of vcm over 60 mismatch seeds |
 
 The cell's DC sweep (`make cell-sweep`, benches/blocks/mgtr_gm_dc.sp on the extracted core)
 gives, at the common mode of the three (vcm and vcm ± 30 mV) where |g3_cell|/|g3_mt| is
@@ -133,6 +134,58 @@ pair's current: the filter draws 21.36 mW at tt.
 Magic reads a res_high_po body shorter than 0.51 µm as too narrow, so the main-pair
 degeneration is four strips of 2.85/2.08 µm rather than two short ones. The drawn cell is
 10808 µm² (Transconductor layout).
+
+### Common-mode amplifier and one integrator a node
+
+cmfb_dda is a differential-difference amplifier again. Each output is compared with vcm by its
+own pair, and the two pairs sum at their drains, so nothing but two gates sits on a filter
+node. Each pair's tails are split with the degeneration between the sources, because a
+resistor in series with each source would drop 0.1 V of the low-supply headroom. The
+integrator's capacitor node is the cell's port vint, which the top level joins for the node's
+two cells as it joins vfb and vctl. Both amplifiers of a node then feed one state, and the
+cmfb bench still opens the whole loop at the vfb route.
+
+A mirror error of the amplifier returns at its input multiplied by the pairs' linear range,
+which the degeneration makes several times that of the old single pair. The first cut, with the
+old mirrors of 1/1 µm units and the integrator on one unit a side, left 17 of 60 mismatch
+samples with a node more than 30 mV from vcm (`make attempt
+ATTEMPT=doc/attempts/dda_unit_mirrors.patch BENCH=op_scan SAMPLES=60`, extracted core, tt).
+The mirrors are now 4/2 µm fingers, 16 to one side's current, and the integrator takes two
+fingers a side. Its current is four times the old one, so the capacitor is four times larger
+(19.6 µm). With the old 9.8 µm capacitor the loop kept only 53.0 and 51.1 degrees at codes 0
+and 63 at tt (`make attempt ATTEMPT=doc/attempts/dda_integrator_small.patch BENCH=cmfb`).
+
+The sense gates sit on the filter nodes, and their capacitance changes as a pair steers.
+The present 4/1 µm pairs over 26 µm of res_high_po give -45.2 dBc at ss_cold (`make bench
+BENCH=twotone CORNER=ss_cold`, extracted core), against -47.2 dBc with the old amplifier on the
+schematic. Larger gates are worse: 8/1 µm pairs gave -44.7 dBc (`make attempt
+ATTEMPT=doc/attempts/dda_sense_8x1.patch BENCH=twotone CORNERS=ss_cold`). Smaller and more
+degenerated pairs, 2/0.5 µm over 39 µm, gave SMALLTT but the start-up at ff_hot took SMALLSU
+(doc/attempts/dda_sense_small.patch, BENCH=startup CORNERS=ff_hot). The gate-shift servos of
+Gfb and Gd, which follow the output node's common mode, settled last, 0.24 µs after the end of
+the ramp, as the node's common mode crept with the supply. The wider range multiplies the
+mirrors' supply-dependent error.
+
+`make mismatch-scan` runs the operating point over 60 fixed mismatch seeds and the startup
+bench over 8, both at tt on the extracted core. The op_scan bench voids a sample with a node
+more than 30 mV from vcm or an integrator within 0.1 V of a rail. No sample was voided. Node A
+sat -25.7 to +19.8 mV from vcm (8.9 mV sigma) and the output -21.0 to +18.8 mV (9.4 mV
+sigma), with vint of node A at 0.50 to 0.59 V. The eight start-ups settled in 0.62 to 0.65 µs.
+
+### Cell decks with their outputs held
+
+The cell's ac, noise and characterisation decks held both outputs at vcm. The cell's own loop
+then saw no error and had nothing to act on, and vfb settled wherever the output resistances
+of its stages balanced: vctl sat at 1.01 V at tt on the schematic against 0.46 V in the
+filter, with the loads nearly off and the main pair's current drawn from the holding sources.
+The loads' conductance and noise were missing from those decks. They now short the outputs
+differentially through a floating node, so the loop sets the outputs' common mode through the
+loads, which carry the main pair's current as they do in the filter. At tt on the schematic
+the cell's output conductance went from 107 to 186 µS per side and its output noise current
+at 10 MHz from 17.4 to 22.4 pA/rtHz (benches/blocks/mgtr_gm_ac.sp and mgtr_gm_noise.sp before
+and after the change). The DC sweep (benches/blocks/mgtr_gm_dc.sp) still holds the outputs,
+because it reads the cell's common-mode output current, and its differential current does not
+depend on the loads while both drains sit at the same voltage.
 
 ### Results of the present design
 
