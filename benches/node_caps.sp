@@ -1,4 +1,4 @@
-node_caps: capacitance and conductance per side of each filter node at codes 0 and 63, and its n0
+node_caps: capacitance and conductance per side of each filter node at codes 0 and 63, and its n0, as the mean of both sides
 .include ../design/tracker.spice
 .include common/fixture.sp
 .include common/bias_check.sp
@@ -30,8 +30,8 @@ foreach node pole nodea output
     alter v{$node}p ac = 1
     alter v{$node}n ac = -1
     ac lin 1 10e6 10e6
-    let c_side = imag(-i(v{$node}p))/(2*pi*10e6)
-    let g_side = real(-i(v{$node}p))
+    let c_side = imag(i(v{$node}n) - i(v{$node}p))/2/(2*pi*10e6)
+    let g_side = real(i(v{$node}n) - i(v{$node}p))/2
     set c{$code} = "$&c_side"
     set g{$code} = "$&g_side"
     alter v{$node}p ac = 0

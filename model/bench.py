@@ -14,7 +14,7 @@ from measure import post
 from measure.ngspice import SimulationError, read_value, signoff_paths, simulate
 from measure.spectrum import MeasureError, figure_lines, read_wrdata
 from model import filter as network_model
-from model.cell import ModelError, read_admittance, read_sweep
+from model.cell import ModelError, read_admittance, read_slope, read_sweep
 from model.filter import NODE_A, OUTPUT, CommonMode, Node
 from model.tracker import F1, F2, NODE_CAPS_HERTZ, TARGET, Parameters, Spectrum, tone_amplitude
 
@@ -48,13 +48,6 @@ foreach weight 32 16 8 4 2 1
 end
 .endc"""
 
-# node_caps reads each node on its p side alone, which the extracted cell's asymmetry
-# moves by up to 0.4 pF; the model reads the mean of both sides, the differential part
-NODE_CAPS_FREQUENCY = "ac lin 1 10e6 10e6"
-ONE_SIDE = {
-    "imag(-i(v{$node}p))": "imag(i(v{$node}n) - i(v{$node}p))/2",
-    "real(-i(v{$node}p))": "real(i(v{$node}n) - i(v{$node}p))/2",
-}
 WINDOW = 400e-9
 TONE_DBM = -12.0
 COMMON_STEP = 0.03
@@ -129,6 +122,7 @@ def set_code(text, code):
 
 
 def common_mode(folder, header, netlist, code, slope):
+    """slope: dg1/dvcm, a number or a model.cell.Slope against frequency."""
     """The transistors' common-mode impedances at the model's own code."""
     deck = set_code(assemble(CM_IMPEDANCE, header, netlist), code)
     log = simulate(folder, "cm_impedance", deck)
@@ -164,17 +158,6 @@ def node_law(log, node):
     return Node(c0, unit, off, tau)
 
 
-def both_sides(text):
-    """The node_caps deck reading each node as the mean of its two sides."""
-    if text.count(NODE_CAPS_FREQUENCY) != 1:
-        raise ModelError(f"{NODE_CAPS}: expected one {NODE_CAPS_FREQUENCY!r}, the frequency the model reads it at")
-    for one, both in ONE_SIDE.items():
-        if text.count(one) != 1:
-            raise ModelError(f"{NODE_CAPS}: expected one {one!r} to read on both sides")
-        text = text.replace(one, both)
-    return text
-
-
 def fixed_code(text, code):
     """The ac bench at one code, its search replaced by the code pins."""
     if not 0 <= code <= 63:
@@ -202,17 +185,23 @@ def characterise(folder, header, netlist, corner):
     high = read_sweep(folder / "mgtr_gm_dc_cmhi.dat").small_signal().g1
     slope = (high - low) / (2 * COMMON_STEP)
 
-    log = simulate(folder, "node_caps", both_sides(assemble(NODE_CAPS, header, netlist)))
+    log = simulate(folder, "node_caps", assemble(NODE_CAPS, header, netlist))
     nodes = {name: node_law(log, name) for name in ("pole", "nodea", "output")}
 
-    simulate(folder, "cell_ac", assemble(CELL_AC, header, netlist))
+    log = simulate(folder, "cell_ac", assemble(CELL_AC, header, netlist))
     cell = read_admittance(folder / "mgtr_gm_ac_forward.dat", folder / "mgtr_gm_ac_reverse.dat")
+    pull = read_slope(
+        folder / "mgtr_gm_ac_common_high.dat",
+        folder / "mgtr_gm_ac_common_low.dat",
+        read_value(log, "common_offset_v"),
+        cell.frequency,
+    )
 
     simulate(folder, "cell_noise", assemble(CELL_NOISE, header, netlist))
     simulate(folder, "pole_noise", assemble(POLE_NOISE, header, netlist))
     cell_noise = read_spectrum(folder / "mgtr_gm_noise.dat")
     pole_noise = read_spectrum(folder / "rcpole_noise.dat")
-    return Parameters(corner, sweep, slope, nodes, cell, cell_noise, pole_noise)
+    return Parameters(corner, sweep, slope, nodes, cell, cell_noise, pole_noise, pull=pull)
 
 
 def transistors(folder, header, netlist):
@@ -253,7 +242,7 @@ def run(folder, header, netlist, corner):
         parameters = characterise(folder, header, netlist, corner)
         code, measured = twotone.result()
         transistor_fc = pool.submit(ac_cutoff, folder, header, netlist, code)
-        common = common_mode(folder, header, netlist, code, parameters.slope)
+        common = common_mode(folder, header, netlist, code, parameters.pull)
         transistor_fc = transistor_fc.result()
     parameters = replace(parameters, common=common)
     (folder / "model_parameters.json").write_text(parameters.to_json())
@@ -274,6 +263,8 @@ def run(folder, header, netlist, corner):
         "fit_span_v": worst.span,
         "fit_residual_ua": worst.residual * 1e6,
         "gm_cm_slope_ms_per_v": parameters.slope * 1e3,
+        "gm_cm_pull_beat_ms_per_v": abs(parameters.pull.at(F2 - F1)) * 1e3,
+        "gm_cm_pull_2f1_ms_per_v": abs(parameters.pull.at(2 * F1)) * 1e3,
         "model_vn10_nv": vn10 * 1e9,
         "model_im3_differential_dbc": differential,
         "model_im3_dbc": model["im3_dbc"],

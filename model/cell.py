@@ -134,6 +134,26 @@ class Admittance:
         return tuple(np.conj(values) if frequency < 0 else values)
 
 
+@dataclass(frozen=True, eq=False)
+class Slope:
+    """dg1/dvcm against frequency: the cell's differential transconductance pulled by its
+    input common mode, from its ac bench, with the servos' own filters in place."""
+
+    frequency: np.ndarray
+    value: np.ndarray
+
+    def at(self, frequency):
+        """The slope at one frequency; a negative one gives the conjugate."""
+        magnitude = abs(frequency)
+        low, high = self.frequency[0], self.frequency[-1]
+        if not low * (1 - 1e-9) <= magnitude <= high * (1 + 1e-9):
+            raise ModelError(f"{magnitude:.4g} Hz lies outside the cell's ac run ({low:.4g} to {high:.4g} Hz)")
+        where = np.log(min(max(magnitude, low), high))
+        grid = np.log(self.frequency)
+        value = np.interp(where, grid, self.value.real) + 1j * np.interp(where, grid, self.value.imag)
+        return np.conj(value) if frequency < 0 else value
+
+
 def _read_table(path, names, drive):
     try:
         text = open(path, encoding="ascii").read()
@@ -161,6 +181,7 @@ def _read_table(path, names, drive):
         raise ModelError(f"{path}: a value is not finite")
 
     frequency = data[:, 0]
+    columns = [data[:, k] + 1j * data[:, k + 1] for k in range(1, len(names), 2)]
     if np.any(np.diff(frequency) <= 0):
         raise ModelError(f"{path}: the frequency axis does not increase")
     if frequency[0] > LOWEST * (1 + 1e-6) or frequency[-1] < HIGHEST * (1 - 1e-6):
@@ -168,7 +189,7 @@ def _read_table(path, names, drive):
             f"{path}: the {drive} run covers {frequency[0]:.4g} to {frequency[-1]:.4g} Hz, "
             f"the model needs {LOWEST:.4g} to {HIGHEST:.4g} Hz"
         )
-    return frequency, data[:, 1] + 1j * data[:, 2], data[:, 3] + 1j * data[:, 4]
+    return frequency, *columns
 
 
 def read_admittance(forward_path, reverse_path):
@@ -180,3 +201,17 @@ def read_admittance(forward_path, reverse_path):
     if not gm[0].real > 0:
         raise ModelError(f"{forward_path}: the cell delivers {gm[0].real * 1e3:.4g} mS at {frequency[0]:.4g} Hz")
     return Admittance(frequency, gm, yin, yout, yrev)
+
+
+def read_slope(high_path, low_path, offset, axis):
+    """dg1/dvcm from the ac bench's two common-mode runs at a differential offset of +offset
+    and -offset volts, on the axis of the cell's other tables."""
+    if not offset > 0:
+        raise ModelError(f"the common-mode runs' offset must be positive, got {offset}")
+    tables = {}
+    for path in (high_path, low_path):
+        frequency, current = _read_table(path, ("ycm_re", "ycm_im"), "common-mode")
+        if frequency.shape != axis.shape or not np.allclose(frequency, axis, rtol=1e-9, atol=0):
+            raise ModelError(f"{path}: its frequency axis is not that of the cell's other tables")
+        tables[path] = current
+    return Slope(axis, (tables[high_path] - tables[low_path]) / (2 * offset))

@@ -4,7 +4,7 @@ from dataclasses import dataclass
 import numpy as np
 from scipy.optimize import brentq
 
-from model.cell import HIGHEST, ModelError
+from model.cell import HIGHEST, ModelError, Slope
 
 CODES = np.arange(64)
 
@@ -95,15 +95,21 @@ class CommonMode:
 
     The secondary pairs are pseudo-differential, so each cell puts out a common-mode
     current h2·v² per side, and each cell's g1 moves with its input common mode by
-    `slope` (S/V). impedance[k, node, injected] is the common-mode voltage of a node per
-    ampere into each side of another, at frequency[k], read off the transistors with
-    every common-mode loop closed.
+    `slope` (S/V), a number or a model.cell.Slope against frequency. impedance[k, node,
+    injected] is the common-mode voltage of a node per ampere into each side of another,
+    at frequency[k], read off the transistors with every common-mode loop closed.
     """
 
     code: int
     slope: float
     frequency: np.ndarray
     impedance: np.ndarray
+
+    def pull(self, frequency):
+        """dg1/dvcm for a common mode at `frequency`."""
+        if isinstance(self.slope, Slope):
+            return self.slope.at(frequency)
+        return self.slope
 
     def at(self, frequency):
         magnitude = abs(frequency)
@@ -191,14 +197,14 @@ def _product(network, code, cubics, v1, v2, f1, f2, common=None, squares=None):
     # second-order common mode of the nodes
     common_sum = np.zeros(3, dtype=complex)
     common_difference = np.zeros(3, dtype=complex)
-    slope = 0.0
+    slope_sum = slope_difference = 0.0
     if common is not None:
         z_sum, z_difference = common.at(sum_frequency), common.at(difference)
         for name, (_, _, out) in CELLS.items():
             h2 = squares[name]
             common_sum += z_sum[:, out] * h2 * v1[name] ** 2 / 2
             common_difference += z_difference[:, out] * h2 * v1[name] * np.conj(v2[name])
-        slope = common.slope
+        slope_sum, slope_difference = common.pull(sum_frequency), common.pull(difference)
 
     # third-order currents, carried to the output
     z_product = network.impedances(2 * f1 - f2, code)
@@ -207,7 +213,7 @@ def _product(network, code, cubics, v1, v2, f1, f2, common=None, squares=None):
         current, _ = third_order(cubics[name], v1[name], v2[name])
         g2 = cubics[name].g2
         current += g2 * (v1[name] * sign * node_difference[node] + sign * node_sum[node] * np.conj(v2[name]))
-        current += 0.5 * slope * (common_sum[node] * np.conj(v2[name]) + common_difference[node] * v1[name])
+        current += 0.5 * (slope_sum * common_sum[node] * np.conj(v2[name]) + slope_difference * common_difference[node] * v1[name])
         output += z_product[OUTPUT, out] * current
     return output
 

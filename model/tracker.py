@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from model.cell import Admittance, ModelError, Sweep
+from model.cell import Admittance, ModelError, Slope, Sweep
 from model.filter import NODE_A, OUTPUT, POLE, CommonMode, Filter, Node, without_cells
 
 F1, F2 = 45e6, 50e6
@@ -43,7 +43,8 @@ class Parameters:
     """What the model takes from the block benches at one corner.
 
     nodes holds each node's law as the node_caps bench reads it, cells included; cell is
-    the cell's linear part from its ac bench.
+    the cell's linear part from its ac bench. slope is dg1/dvcm from the DC sweeps, pull
+    the same against frequency from the ac bench, which the common-mode path uses.
     """
 
     corner: str
@@ -54,6 +55,7 @@ class Parameters:
     cell_noise: Spectrum
     pole_noise: Spectrum
     common: CommonMode = None
+    pull: Slope = None
 
     def network(self):
         laws = [self.nodes[name] for name in ("pole", "nodea", "output")]
@@ -94,7 +96,14 @@ class Parameters:
                 "amperes_per_rthz": self.pole_noise.density.tolist(),
             },
             "common": None,
+            "pull": None,
         }
+        if self.pull is not None:
+            data["pull"] = {
+                "hertz": self.pull.frequency.tolist(),
+                "real": self.pull.value.real.tolist(),
+                "imaginary": self.pull.value.imag.tolist(),
+            }
         if self.common is not None:
             data["common"] = {
                 "code": self.common.code,
@@ -128,12 +137,17 @@ def from_json(text):
             Spectrum(np.array(data[key]["hertz"]), np.array(data[key]["amperes_per_rthz"]))
             for key in ("cell_noise", "pole_noise")
         ]
+        pull = None
+        if data["pull"] is not None:
+            value = data["pull"]
+            pull = Slope(np.array(value["hertz"], dtype=float), np.array(value["real"]) + 1j * np.array(value["imaginary"]))
         common = None
         if data["common"] is not None:
             value = data["common"]
             impedance = np.array(value["real"]) + 1j * np.array(value["imaginary"])
-            common = CommonMode(int(value["code"]), float(data["slope_s_per_v"]), np.array(value["hertz"]), impedance)
-        parameters = Parameters(data["corner"], sweep, float(data["slope_s_per_v"]), nodes, cell, *spectra, common)
+            slope = float(data["slope_s_per_v"]) if pull is None else pull
+            common = CommonMode(int(value["code"]), slope, np.array(value["hertz"]), impedance)
+        parameters = Parameters(data["corner"], sweep, float(data["slope_s_per_v"]), nodes, cell, *spectra, common, pull)
     except (KeyError, TypeError, ValueError) as error:
         raise ModelError(f"model parameters: {error!r}") from None
     missing = {"pole", "nodea", "output"} - set(nodes)

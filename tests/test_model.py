@@ -8,7 +8,7 @@ import pytest
 from model import bench, tracker
 from model import filter as network_model
 from measure.ngspice import SimulationError
-from model.cell import Admittance, Cubic, ModelError, Sweep, read_admittance, read_sweep
+from model.cell import Admittance, Cubic, ModelError, Slope, Sweep, read_admittance, read_slope, read_sweep
 from model.filter import CELLS, NODE_A, OUTPUT, POLE, CommonMode, Filter, Node, without_cells
 
 G1 = 5e-3
@@ -184,6 +184,80 @@ def test_common_mode_term_follows_its_known_answer():
     doubled = replace(common, impedance=2 * impedance)
     assert network_model.im3(network, code, sweep, amplitude, f1, f2, doubled)["low"] == pytest.approx(2 * base)
     assert abs(network_model.im3(network, code, sweep, amplitude, f1, f2)["low"]) < 1e-9 * abs(base)
+
+
+def test_common_mode_pull_is_taken_at_each_frequency():
+    # the same network as above with a pull of 6 mS/V at 2·f1 and 3.5 mS/V at 20 deg at the
+    # beat: the beat's term takes the conjugate, and each part scales with its own slope
+    network, code, amplitude, f1, f2 = prototype(), 14, tracker.tone_amplitude(-12), 45e6, 50e6
+    h2, ohms = -0.7e-3, 300.0
+    swept = np.round(np.arange(-0.6, 0.6001, 0.002), 9)
+    sweep = Sweep(swept, G1 * swept, h2 * swept**2)
+    frequency = np.geomspace(1e6, 1e9, 61)
+    impedance = np.zeros((61, 3, 3), dtype=complex)
+    impedance[:, NODE_A, NODE_A] = ohms
+    beat = 3.5e-3 * np.exp(1j * math.radians(20))
+    pull = Slope(np.array([1e6, 20e6, 60e6, 2e9]), np.array([beat, beat, 6e-3, 6e-3]))
+    common = CommonMode(code, pull, frequency, impedance)
+
+    one = {k: amplitude * v for k, v in network_model.cell_inputs(network, code, f1).items()}
+    two = {k: amplitude * v for k, v in network_model.cell_inputs(network, code, f2).items()}
+    at_sum = ohms * h2 * (one["gm1"] ** 2 + one["gfb"] ** 2) / 2
+    at_difference = ohms * h2 * (one["gm1"] * np.conj(two["gm1"]) + one["gfb"] * np.conj(two["gfb"]))
+    current = (6e-3 * at_sum * np.conj(two["gm2"]) + np.conj(beat) * at_difference * one["gm2"]) / 2
+    expected = network.impedances(2 * f1 - f2, code)[OUTPUT, OUTPUT] * current
+    assert network_model.im3(network, code, sweep, amplitude, f1, f2, common)["low"] == pytest.approx(expected, rel=1e-6)
+
+    flat = replace(common, slope=6e-3)
+    assert abs(network_model.im3(network, code, sweep, amplitude, f1, f2, flat)["low"] - expected) > 0.1 * abs(expected)
+
+
+def write_pull(folder, slope, offset=0.05, points=331, last=2e9):
+    frequency = np.array([float(f"{value:.8e}") for value in np.geomspace(1e6, last, points)])
+    paths = []
+    for name, sign in (("high", 1), ("low", -1)):
+        current = sign * offset * slope * np.exp(-2j * math.pi * frequency * 1e-9)
+        paths.append(write(folder / f"{name}.dat", zip(frequency, current.real, current.imag), " frequency ycm_re ycm_im"))
+    return frequency, paths
+
+
+def test_pull_is_read_from_the_two_offsets(tmp_path):
+    frequency, (high, low) = write_pull(tmp_path, 4e-3)
+    pull = read_slope(high, low, 0.05, frequency)
+    assert abs(pull.at(1e6)) == pytest.approx(4e-3, rel=1e-6)
+    assert pull.at(-5e6) == pytest.approx(np.conj(pull.at(5e6)))
+    assert read_slope(low, high, 0.05, frequency).at(1e6) == pytest.approx(-pull.at(1e6))
+    assert read_slope(high, low, 0.1, frequency).at(1e6) == pytest.approx(pull.at(1e6) / 2)
+    with pytest.raises(ModelError, match="outside"):
+        pull.at(3e9)
+
+
+@pytest.mark.parametrize(
+    "garble, message",
+    [
+        (lambda text: text.replace("e-04", "e-O4", 1), "not numeric"),
+        (lambda text: text[:-25], "truncated"),
+        (lambda text: text.replace("ycm_re ycm_im", "ycm_im ycm_re"), "header"),
+        (lambda text: "\n".join(text.splitlines()[:200]) + "\n", "needs"),
+        (lambda text: "", "empty"),
+    ],
+)
+def test_garbled_or_truncated_pull_table_fails(tmp_path, garble, message):
+    frequency, (high, low) = write_pull(tmp_path, 4e-3)
+    low.write_text(garble(low.read_text()))
+    with pytest.raises(ModelError, match=message):
+        read_slope(high, low, 0.05, frequency)
+
+
+def test_pull_on_another_axis_or_offset_fails(tmp_path):
+    frequency, (high, low) = write_pull(tmp_path, 4e-3)
+    with pytest.raises(ModelError, match="axis"):
+        read_slope(high, low, 0.05, frequency * 1.01)
+    with pytest.raises(ModelError, match="offset"):
+        read_slope(high, low, 0.0, frequency)
+    low.unlink()
+    with pytest.raises(ModelError, match="cannot read"):
+        read_slope(high, low, 0.05, frequency)
 
 
 def test_common_mode_at_another_code_is_refused():
@@ -445,6 +519,14 @@ def test_parameters_round_trip_and_refuse_a_missing_node():
     for frequency in (10e6, -5e6, 100e6):
         assert np.array_equal(again.network().matrix(frequency, 14), parameters.network().matrix(frequency, 14))
     assert np.array_equal(again.common.impedance, common.impedance)
+    assert again.common.pull(-5e6) == 5e-3 and again.pull is None
+
+    pull = Slope(cell.frequency, np.linspace(1e-3, 6e-3, 40) * (1 + 0.2j))
+    pulled = replace(parameters, common=replace(common, slope=pull), pull=pull)
+    again = tracker.from_json(pulled.to_json())
+    assert again.common.pull(-5e6) == pytest.approx(pull.at(-5e6))
+    assert again.common.pull(90e6) == pytest.approx(pull.at(90e6))
+    assert again.slope == 5e-3
     broken = parameters.to_json().replace('"nodea"', '"node_b"')
     with pytest.raises(ModelError, match="nodea"):
         tracker.from_json(broken)
@@ -519,14 +601,12 @@ def test_ac_bench_runs_at_a_given_code():
         bench.fixed_code(text, 23)
 
 
-def test_node_caps_is_read_on_both_sides():
-    text = bench.both_sides(bench.NODE_CAPS.read_text())
-    assert "imag(i(v{$node}n) - i(v{$node}p))/2/(2*pi*10e6)" in text
-    assert "real(i(v{$node}n) - i(v{$node}p))/2" in text
-    with pytest.raises(ModelError, match="both sides"):
-        bench.both_sides(text)
-    with pytest.raises(ModelError, match="frequency"):
-        bench.both_sides(bench.NODE_CAPS.read_text().replace("10e6 10e6", "20e6 20e6"))
+def test_node_caps_reads_both_sides():
+    text = bench.NODE_CAPS.read_text()
+    assert "let c_side = imag(i(v{$node}n) - i(v{$node}p))/2/(2*pi*10e6)" in text
+    assert "let g_side = real(i(v{$node}n) - i(v{$node}p))/2" in text
+    assert "-i(v{$node}p))" not in text
+    assert text.count("ac lin 1 10e6 10e6") == 1 and tracker.NODE_CAPS_HERTZ == 10e6
 
 
 @pytest.mark.parametrize("model, measured", [(101e6, 100e6), (99e6, 100e6)])

@@ -1,4 +1,4 @@
-mgtr_gm ac: differential transadmittance, input and output admittance against frequency, outputs held at vcm
+mgtr_gm ac: differential transadmittance, input and output admittance and the transadmittance's pull by the input common mode against frequency, outputs held at vcm
 .include ../../design/bias_mirror.spice
 .include ../../design/cmfb_dda.spice
 .include ../../design/mgtr_gm.spice
@@ -9,7 +9,8 @@ xbias ibias vbn vbp vcas vcm vdd 0 bias_mirror
 
 * differential drive on a copy of vcm, each pin's current read through its own source
 vd vd 0 dc 0 ac 0
-ecmi cmi 0 vcm 0 1
+ecmi cmc 0 vcm 0 1
+vic cmi cmc dc 0 ac 0
 einp inp_s cmi vd 0 0.5
 einn inn_s cmi vd 0 -0.5
 vip inp_s inp 0
@@ -75,5 +76,27 @@ meas ac bout10 find yout_im at=10e6
 let gout10_us = gout10*1e6
 let cout10_ff = bout10/(2*pi*10e6)*1e15
 print gout10_us cout10_ff
+destroy all
+alter vop ac = 0
+alter von ac = 0
+
+* common mode: both inputs driven at 1 v on a differential offset either side of zero;
+* the difference of the two differential currents over twice the offset is dg1/dvcm,
+* with the servos' own filters in place, where the dc sweeps let them settle
+let common_offset_v = 0.05
+let below = -common_offset_v
+print common_offset_v
+alter vic ac = 1
+alter vd dc = $&common_offset_v
+ac dec 100 1e6 2e9
+let ycm_re = real(i(vop) - i(von))
+let ycm_im = imag(i(vop) - i(von))
+wrdata mgtr_gm_ac_common_high.dat ycm_re ycm_im
+destroy all
+alter vd dc = $&below
+ac dec 100 1e6 2e9
+let ycm_re = real(i(vop) - i(von))
+let ycm_im = imag(i(vop) - i(von))
+wrdata mgtr_gm_ac_common_low.dat ycm_re ycm_im
 .endc
 .end
