@@ -78,12 +78,19 @@ node (Gm2 on node A, Gfb and Gd on the output), which mixes with the tones into
 
     I(2f1 − f2) = (1/2)·(dg1/dvcm)·[Vcm(2f1)·V2* + Vcm(f1 − f2)·V1]
 
-at each cell. On the previous cell, whose g1 moved by 5.6 mS/V with its input common mode at
-tt, this term was larger than the cells' own g3, and leaving it out made the model 6 to 7 dB
-optimistic at every corner. Most of it came from the beat at f2 − f1, where the common-mode
-loops still leave a few hundred ohms. In the present cell both servos follow the input common
-mode (the shift servo through the common mode of the secondary gates), and on the DC sweeps,
-where they settle, g1 moves by only 0.27 to 0.68 mS/V over the corners. The term then changes the model's IM3 by less than 0.1 dB (table below).
+at each cell, with dg1/dvcm taken at 2f1 for the first part and at f1 − f2 (the
+conjugate of its value at the beat) for the second.
+
+In the present cell both servos follow the input common mode, the main pair's through the
+tail's gate and the shift servo through the common mode of the secondary gates. On the DC
+sweeps, where they settle, g1 moves by only 0.27 to 0.68 mS/V over the corners. The main
+tail's gate is reached through 200 kΩ and its own capacitance (about 0.5 MHz), so at the beat
+and at 2f1 the servo no longer holds g1 against its input common mode. The cell's ac bench therefore measures dg1/dvcm against frequency: both
+inputs are driven together at a DC differential offset of +50 mV and −50 mV, and the
+difference of the two differential output currents, over 100 mV, is the slope. At ss_cold it is
+3.5 mS/V at 5 MHz and 6.0 mS/V at 90 MHz, nine and fifteen times the DC figure, and the term raises the
+model's IM3 by 0.8 to 3.0 dB over the corners (table below). With the DC slope in its place,
+the same bench read im3_err_db of 4.25 dB at ss_cold and 2.94 dB at ss_hot.
 
 ## Parameters
 
@@ -91,19 +98,19 @@ where they settle, g1 moves by only 0.27 to 0.68 mS/V over the corners. The term
 |---|---|---|
 | g1, g2, g3 | benches/blocks/mgtr_gm_dc.sp, one cell with its own bias_mirror, outputs held at vcm, sweep ±1.2 V differential at vcm | least-squares cubic over each cell's span; small-signal g1 over ±50 mV |
 | h2 | the same sweep's common-mode output current | least-squares quadratic over each cell's span |
-| dg1/dvcm | the same deck's sweeps at vcm ± 30 mV | small-signal g1 at each, over 60 mV |
-| c0, Cu, g, τ of each node | benches/node_caps.sp, the whole filter with each node driven differentially at 10 MHz and codes 0 and 63, read as the mean of the node's two sides | imaginary and real part of the node admittance at code 0 and its growth to code 63; τ = (g63 − g0)/(ω²·63·Cu) |
+| dg1/dvcm at DC | the same deck's sweeps at vcm ± 30 mV | small-signal g1 at each, over 60 mV (printed only) |
+| dg1/dvcm against frequency | benches/blocks/mgtr_gm_ac.sp, both inputs driven in common mode at a differential offset of ±50 mV (common_offset_v), outputs held | difference of the two differential currents over twice the offset |
+| c0, Cu, g, τ of each node | benches/node_caps.sp, the whole filter with each node driven differentially at 10 MHz and codes 0 and 63, read by the deck as the mean of the node's two sides | imaginary and real part of the node admittance at code 0 and its growth to code 63; τ = (g63 − g0)/(ω²·63·Cu) |
 | gm, yin, yout, yrev | benches/blocks/mgtr_gm_ac.sp, one cell with its own bias_mirror, outputs held at vcm, 1 MHz to 2 GHz at 100 points a decade | the differential two-port, forward (inputs driven) and reverse (outputs driven) |
 | common-mode impedances | benches/cm_impedance.sp, the whole filter at the twotone bench's code, common-mode current into each side of node A and of the output, 1 MHz to 1 GHz | common-mode voltage of both nodes per ampere |
 | cell noise | benches/blocks/mgtr_gm_noise.sp, one cell with its inputs at vcm, outputs into 10 Ω noiseless | differential output current density, 1 MHz to 1 GHz |
 | R1 noise | benches/blocks/rcpole_noise.sp, rcpole with 50 Ω noiseless source resistors, output shorted | differential short-circuit current density |
 
-The node_caps bench prints the p side of each node alone. The extracted cell's parasitics are
-not symmetric, so at tt the p side gives the output node a c0 of 4913 fF (`make bench
-BENCH=node_caps CORNER=tt`) where the mean of both sides gives 4517 fF (node_caps.log of the
-model bench's run), and node A 2577 fF against 2505 fF. The model bench therefore runs the
-node_caps deck with its two reading lines changed to the mean of both sides, and fails if the
-deck no longer holds those lines or its 10 MHz point.
+The node_caps bench reads each node as (p − n)/2 of the currents into its two sides, the
+differential part. The extracted cell's parasitics are not symmetric between its p and n
+pins, and the p side alone gives the output node a c0 about 0.4 pF above the mean. The model
+carries only differential quantities, so it depends on the sum of each node's two sides and not on how they are split. The conversion of
+the differential signal into common mode by that imbalance is not modelled.
 
 Noise is summed as uncorrelated currents: R1 at the pole node, two cells at node A and two at
 the output, each cell with its own bias_mirror. The model bench writes every parameter into
@@ -122,32 +129,35 @@ run left in FOLDER (build/signoff/tracker.sim.model/spec/model/CORNER after `mak
 BENCH=model CORNER=CORNER`) and prints the model's cutoff error at each code, at the codes
 whose transistor cutoffs lie nearest 50, 100 and 150 MHz, and the worst.
 
-The table below comes from `make bench BENCH=model CORNER=...` at each locked corner, each
-followed by `python3 -m model.cutoffs`, on the extracted mgtr_gm core with the other blocks
-as schematics. `make signoff` was not run on this model.
+The tables below come from `signoff sim signoff/tracker.toml model --corner CORNER`, the
+command that `make bench BENCH=model CORNER=CORNER` runs, at each locked corner, on the
+extracted mgtr_gm core with the other blocks as schematics. `python3 -m model.cutoffs` and
+`make signoff` were not run on this model, so the cutoff of every code was last checked on the
+previous cmfb_dda (0.19 % or better at every code).
 
-| corner | twotone code | model code | ac cutoff | model cutoff | error | worst error, 64 codes | error at the 50 / 150 MHz codes |
+| corner | twotone code | model code | ac cutoff | model cutoff | error |
+|---|---|---|---|---|---|
+| tt | 16 | 16 | 100.09 MHz | 100.11 MHz | 0.011 % |
+| ss_cold | 11 | 11 | 101.55 MHz | 101.47 MHz | 0.081 % |
+| ff_hot | 21 | 21 | 101.25 MHz | 101.43 MHz | 0.179 % |
+| ss_hot | 10 | 10 | 97.90 MHz | 97.95 MHz | 0.050 % |
+| ss_cold_rlow | 23 | 23 | 101.15 MHz | 101.09 MHz | 0.054 % |
+
+| corner | dg1/dvcm at DC / 5 MHz / 90 MHz | model IM3 | without the common-mode path | transistors | im3_err_db | model_im3 (at most 3 dB) | model noise at 10 MHz |
 |---|---|---|---|---|---|---|---|
-| tt | 16 | 16 | 99.59 MHz | 99.65 MHz | 0.056 % | 0.105 % (code 14) | 0.064 % (44) / 0.094 % (7) |
-| ss_cold | 11 | 11 | 101.20 MHz | 101.21 MHz | 0.009 % | 0.049 % (code 30) | 0.031 % (34) / 0.020 % (4) |
-| ff_hot | 21 | 21 | 100.80 MHz | 100.94 MHz | 0.140 % | 0.184 % (code 63) | 0.133 % (55) / 0.136 % (10) |
-| ss_hot | 9 | 9 | 102.11 MHz | 102.21 MHz | 0.105 % | 0.113 % (code 3) | 0.053 % (30) / 0.113 % (3) |
-| ss_cold_rlow | 23 | 23 | 100.71 MHz | 100.70 MHz | 0.012 % | 0.050 % (code 56) | 0.002 % (60) / 0.025 % (12) |
+| tt | 0.30 / 3.61 / 5.70 mS/V | −44.71 dBc | −46.37 dBc | −45.44 dBc | 0.73 | met | 4.97 nV/rtHz |
+| ss_cold | 0.39 / 3.46 / 6.00 mS/V | −46.72 dBc | −49.74 dBc | −45.18 dBc | 1.54 | met | 5.47 nV/rtHz |
+| ff_hot | 0.27 / 4.13 / 5.15 mS/V | −42.55 dBc | −43.32 dBc | −42.47 dBc | 0.09 | met | 4.50 nV/rtHz |
+| ss_hot | 0.30 / 3.03 / 4.10 mS/V | −46.81 dBc | −48.09 dBc | −45.01 dBc | 1.80 | met | 6.09 nV/rtHz |
+| ss_cold_rlow | 0.68 / 5.65 / 8.30 mS/V | −38.98 dBc | −40.73 dBc | −37.88 dBc | 1.11 | met | 4.81 nV/rtHz |
 
-| corner | model IM3 | without the common-mode path | transistors | im3_err_db | model_im3 (at most 3 dB) | model noise at 10 MHz |
-|---|---|---|---|---|---|---|
-| tt | -46.61 dBc | -46.63 dBc | -45.36 dBc | 1.25 | met | 5.05 nV/rtHz |
-| ss_cold | -49.98 dBc | -50.04 dBc | -46.48 dBc | 3.51 | missed | 5.42 nV/rtHz |
-| ff_hot | -43.55 dBc | -43.55 dBc | -42.79 dBc | 0.76 | met | 4.50 nV/rtHz |
-| ss_hot | -48.95 dBc | -48.98 dBc | -45.31 dBc | 3.64 | missed | 6.14 nV/rtHz |
-| ss_cold_rlow | -40.96 dBc | -41.01 dBc | -38.51 dBc | 2.45 | met | 4.79 nV/rtHz |
-
-The model now picks the twotone bench's code at every corner, and its cutoff lies within
-0.19 % of the ac bench's at every code. Its IM3 is lower than the transistors' at every
-corner, by 0.8 to 3.6 dB, and the row model_im3 is missed at ss_cold and ss_hot (see
-Limits). Its noise is low because the cell noise bench gives each cell its own bias_mirror, while the filter shares one among four cells, and the
-node-to-gate capacitors of the top level are not in the cell bench. The noise row is judged
-on the transistors alone.
+The slopes are the bench's gm_cm_slope_ms_per_v, gm_cm_pull_beat_ms_per_v and
+gm_cm_pull_2f1_ms_per_v. The model's cutoff lies within 0.18 % of the ac bench's at the
+twotone code, and its IM3 within 1.8 dB of the transistors' at every locked corner. It is lower
+than the transistors' at four corners and 0.7 dB higher at tt (see Limits). Its noise is low
+because the cell noise bench gives each cell its own bias_mirror, while the filter shares one
+among four cells, and the node-to-gate capacitors of the top level are not in the cell bench.
+The noise row is judged on the transistors alone.
 
 ## Curves
 
@@ -192,15 +202,17 @@ The Volterra series stops at third order. A time-domain run of the same network 
 cells (tests/test_model.py) agrees within 0.07 dB at −66 dBc, and reads 0.7 dB higher than the
 series at −46 dBc, where fifth-order regrowth through the loop begins to count. Mismatch
 between the four cells and the banks' own nonlinearity (Design review, R19, 48 dB below the
-row) are not modelled. dg1/dvcm is taken from DC sweeps, in which both servos of the cell
-settle. At the beat the main tail's gate is held by its 200 kΩ filter (about 0.5 MHz), so the
-slope that the cells see there is not the one that the model carries.
+row) are not modelled.
 
-The DC sweep holds the cell's outputs at vcm, so the polynomial carries nothing of a cell's
-own output swing (0.54 V peak at node A, 0.45 V at the output), while the loads, the main
-pair's drains and the common-mode loop make third-order current from it. With the cutoff now
-within 0.15 % at the twotone bench's code, this is the largest error left: the model reads
-0.8 to 3.6 dB lower IM3 than the transistors at every corner (table above).
+The cell's DC sweep and its ac bench hold the outputs at vcm with ideal sources, so the cell's
+common-mode amplifier has no loop to close and drives the load gates to a rail (vctl_v in the
+DC bench's log is 0.05 V at ss_cold). The input-side polynomial and gm do not depend on the
+loads while the outputs are held, but a sweep of the outputs on the same bench measures the
+loads far from their operating point in the filter. The model therefore carries no
+output-voltage term in the cell's polynomial. It also takes the common mode of the
+nodes from the cells' square-law currents alone, while the output swing moves a node's common
+mode as well, through the sensing pairs of cmfb_dda and the loads. Both are left in the
+differences of the table above.
 
 The cell's two-ports come from one cell with its own bias_mirror and its own vctl, while in
 the filter two cells share a node's vctl and the four share one bias_mirror, so the cells'
