@@ -59,7 +59,7 @@ state of the design that answers each. Severity is the reviewers'. A run named h
      - The RC pole and the biquad do not track over corners, so ripple grows at the corners.
      - minor
      - None in the architecture; the mirror fed by a bench current is the specification's.
-     - ac bench (stretch row ripple: 1.24 to 1.58 dB over the locked corners, missed).
+     - ac bench (stretch row ripple: 1.24 to 1.54 dB over the locked corners, missed).
    * - S1
      - With the DDA output and the load gates on one net inside the cell, the common-mode
        loop cannot be broken at top level.
@@ -96,7 +96,7 @@ state of the design that answers each. Severity is the reviewers'. A run named h
        cross-node canceller of the previous cell is removed: with the near-threshold
        secondary pair the loops hold both nodes without it.
      - benches/common/bias_check.sp in every bench; row im3_mismatch (all 8 samples met,
-       -41.4 dBc worst, no sample voided) in ``make signoff``.
+       -40.7 dBc worst, no sample voided) in ``make signoff``.
    * - R9
      - The cell ran out of current at node A's peak and its ST did not linearise; static IM3
        -31.8 and -27.1 dBc at 0.22 and 0.27 V per tone.
@@ -104,8 +104,8 @@ state of the design that answers each. Severity is the reviewers'. A run named h
      - Main pair on 95 ohm degeneration into a shared triode tail, servoed by a replica on
        the cell's input common mode; a near-threshold secondary pair on a shifted gate
        takes the peaks (R20).
-     - ``make cell-sweep``; twotone bench (row im3, -38.5 dBc worst) and technique bench
-       (row technique, 4.2 dB) in ``make signoff``.
+     - ``make cell-sweep``; twotone bench (row im3, -37.9 dBc worst) and technique bench
+       (row technique, 4.77 dB) in ``make signoff``.
    * - R10
      - The pfet loads gave 44 % of the output noise at ff_hot; the noise row read 8.46.
      - serious
@@ -121,7 +121,7 @@ state of the design that answers each. Severity is the reviewers'. A run named h
        carries the mid band and its integrator the DC gain. Loads at l = 0.5 um put a
        quarter of the gate capacitance on vctl. The cmfb bench breaks the route at the DDA
        output.
-     - cmfb bench (rows cmfb_pm_code0 and cmfb_pm_code63, 77.3 and 64.8 deg worst).
+     - cmfb bench (rows cmfb_pm_code0 and cmfb_pm_code63, 69.0 and 65.2 deg worst).
    * - R12
      - Code 0 gave 136 MHz at ss_cold.
      - serious
@@ -165,7 +165,7 @@ state of the design that answers each. Severity is the reviewers'. A run named h
      - Stale step size and power sum.
      - minor
      - N0 of at least 8.5 with the residue included; the power row at tt.
-     - tracking rows (2.0 % worst); power row (21.36 mW at tt).
+     - tracking rows (2.3 % worst); power row (21.70 mW at tt).
    * - R19
      - Off bits' bottom plates swing below vss at ff_hot.
      - minor
@@ -183,7 +183,7 @@ state of the design that answers each. Severity is the reviewers'. A run named h
        150 ohm with their gates at vdd; more degeneration turns its g3 negative. The main
        pair carries 5.7 of the cell's 5.8 mS.
      - ``make cell-sweep`` (g3_st 0.30 to 1.25 mS/V^2, positive at every corner and common
-       mode); technique bench (4.2 dB at tt on the extracted core).
+       mode); technique bench (4.77 dB at tt on the extracted core).
    * - R21
      - Two integrating DDAs on one node fought over their offsets; sample 6 was voided and
        seed 29 of 60 latched.
@@ -193,8 +193,8 @@ state of the design that answers each. Severity is the reviewers'. A run named h
        integrator's inputs are 4/2 um fingers, because the amplifier's mirror error returns
        multiplied by the degenerated pairs' linear range.
      - ``make mismatch-scan`` (op_scan over 60 seeds: none voided, every node within
-       OPSCAN of vcm; startup over 8 samples: STARTUP8); row im3_mismatch (8 of 8 met,
-       IM3MM).
+       15.3 mV of vcm; startup over 8 samples: 0.61 to 0.65 us); row im3_mismatch (8 of 8 met,
+       -40.7 dBc worst).
    * - R22
      - The cross-node canceller's mirror error outranged the CMFB.
      - serious
@@ -208,20 +208,20 @@ state of the design that answers each. Severity is the reviewers'. A run named h
        drains, with split tails and 26 um of res_high_po between each pair's sources; no
        resistor loads the node. Smaller, more degenerated pairs were tried and not taken
        (doc/attempts/dda_sense_small.patch: start-up 2.06 us at ff_hot).
-     - rows cmfb (CMFB) and startup (STARTUPROW); LVS of the drawn core against
+     - rows cmfb (65.2 deg worst, ff_hot) and startup (1.61 us worst, ff_hot); LVS of the drawn core against
        design/cmfb_dda.spice.
    * - R24
      - IM3 at the low-resistor crossing rode on the degeneration resistor (-33.8 dBc).
      - serious
      - Linearity from the secondary pair's g3; that crossing is now the locked corner
        ss_cold_rlow.
-     - twotone bench (row im3, IM3RLOW at ss_cold_rlow on the extracted core).
+     - twotone bench (row im3, -37.9 dBc at ss_cold_rlow on the extracted core).
    * - R25
      - Noise and power without margin, and noise not run at the slow-hot crossing.
      - moderate
      - ss_hot is a locked corner; the loads carry less current and the cell more Gm per
        milliampere.
-     - noise row (7.31 nV/rtHz at ss_hot); power row (21.36 mW at tt).
+     - noise row (7.31 nV/rtHz at ss_hot); power row (21.70 mW at tt).
    * - R26
      - The README's main job failed on a fresh clone.
      - serious

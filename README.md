@@ -14,8 +14,9 @@ small regular-threshold secondary pair biased near threshold, whose positive g3 
 of the main pair's negative g3. The secondary gates sit about 0.3 V below the inputs. Two
 servos fed from bias_mirror set the main pair's triode tail and the secondary pair's gate
 shift, so the cell has no self-biased branch and no zero-current state. Each filter node has
-one common-mode loop, made of the DDAs of its two cells and capacitors from the node to its
-load gates.
+one common-mode loop, made of the differential-difference amplifiers (cmfb_dda) of its two
+cells, one integrator that the two share on vint, and capacitors from the node to its load
+gates.
 
 ```
  source 100 ohm diff            node A                       node B = out
@@ -39,41 +40,42 @@ schematic run of the present cell is kept, so the table has no schematic column.
 
 | row | what | limit | worst, extracted core | status |
 |---|---|---|---|---|
-| function_tt | 10 MHz over 500 MHz at the output, tt | ≥ 30 dB | 42.6 dB | met |
-| function | the same at every corner | ≥ 30 dB | 40.9 dB (ss_hot) | met |
-| reject_500 | rejection at 500 MHz, 100 MHz code | ≥ 30 dB | 40.8 dB (ss_hot) | met |
-| reject_700 | rejection at 700 MHz, 100 MHz code | ≥ 40 dB | 49.5 dB (ss_hot) | met |
-| im3 | two -12 dBm tones at 45 and 50 MHz, 100 MHz code | ≤ -34 dBc | -38.5 dBc (ss_cold_rlow), -45.4 at tt | met |
-| im3_mismatch | the same under mismatch, 8 samples at tt | ≤ -34 dBc | -41.4 dBc (sample 1), no sample voided | met |
-| technique | IM3 penalty with the secondary pair held off, tt | ≥ 4 dB | 4.20 dB | met |
-| technique_recode | recoded cutoff against the 100 MHz cutoff, tt | ≤ 6 % | 1.02 % | met |
+| function_tt | 10 MHz over 500 MHz at the output, tt | ≥ 30 dB | 42.7 dB | met |
+| function | the same at every corner | ≥ 30 dB | 41.5 dB (ss_cold) | met |
+| reject_500 | rejection at 500 MHz, 100 MHz code | ≥ 30 dB | 41.4 dB (ss_cold) | met |
+| reject_700 | rejection at 700 MHz, 100 MHz code | ≥ 40 dB | 50.2 dB (ss_cold) | met |
+| im3 | two -12 dBm tones at 45 and 50 MHz, 100 MHz code | ≤ -34 dBc | -37.9 dBc (ss_cold_rlow), -45.4 at tt | met |
+| im3_mismatch | the same under mismatch, 8 samples at tt | ≤ -34 dBc | -40.7 dBc (sample 1), no sample voided | met |
+| technique | IM3 penalty with the secondary pair held off, tt | ≥ 4 dB | 4.77 dB | met |
+| technique_recode | recoded cutoff against the 100 MHz cutoff, tt | ≤ 6 % | 0.97 % | met |
 | noise | input-referred noise at 10 MHz | ≤ 8 nV/rtHz | 7.31 (ss_hot) | met |
-| track_50 | nearest code against 50 MHz | ≤ 6 % | 0.99 % (ss_hot) | met |
-| track_100 | nearest code against 100 MHz | ≤ 6 % | 1.92 % (ss_hot) | met |
-| track_150 | nearest code against 150 MHz | ≤ 6 % | 1.97 % (ss_hot) | met |
-| cmfb_pm_code0 | common-mode loop phase margin, code 0 | ≥ 50 deg | 77.3 deg (ff_hot) | met |
-| cmfb_pm_code63 | common-mode loop phase margin, code 63 | ≥ 50 deg | 64.8 deg (ff_hot) | met |
+| track_50 | nearest code against 50 MHz | ≤ 6 % | 1.03 % (ss_cold) | met |
+| track_100 | nearest code against 100 MHz | ≤ 6 % | 2.33 % (ss_hot) | met |
+| track_150 | nearest code against 150 MHz | ≤ 6 % | 2.15 % (ss_cold_rlow) | met |
+| cmfb_pm_code0 | common-mode loop phase margin, code 0 | ≥ 50 deg | 69.0 deg (ff_hot) | met |
+| cmfb_pm_code63 | common-mode loop phase margin, code 63 | ≥ 50 deg | 65.2 deg (ff_hot) | met |
 | startup | settling after the supply passes 1.62 V | ≤ 2 us | 1.61 us (ff_hot) | met |
-| power | supply power at 1.8 V, tt | ≤ 22 mW | 21.36 mW | met |
-| model_im3 | behavioural model against the transistors' two-tone IM3 | ≤ 3 dB | 2.12 dB (ss_hot), 0.32 at tt | met |
+| power | supply power at 1.8 V, tt | ≤ 22 mW | 21.70 mW | met |
+| model_im3 | behavioural model against the transistors' two-tone IM3, at the twotone bench's code | ≤ 3 dB | 1.95 dB (ss_cold), 0.49 at tt | met |
 | im3_typical (stretch) | IM3 at tt | ≤ -40 dBc | -45.4 dBc | met |
-| ripple (stretch) | passband ripple, 100 MHz code | ≤ 0.5 dB | 1.58 dB (ss_cold), 1.24 at ss_cold_rlow | missed |
-| offset (reported) | transconductor output offset, 30 samples at tt, untrimmed | none | -6.6 to 6.0 mV (3 sigma) | reported |
+| ripple (stretch) | passband ripple, 100 MHz code | ≤ 0.5 dB | 1.54 dB (ss_cold), 1.24 at ff_hot | missed |
+| offset (reported) | transconductor output offset, 30 samples at tt, untrimmed | none | -8.1 to 8.2 mV (3 sigma) | reported |
 
 The drawn core alone is judged by signoff/mgtr_gm.toml in the same `make signoff`. Magic DRC
-and the kit's KLayout deck found it clean, netgen LVS matched 55 devices and 11 ports, and
-Magic extracted 1530 fF of wiring from its 10808 µm². Its own start-up row, one extracted
-cell with a schematic bias_mirror, gives 0 / 0.94 / 1.50 / 0.05 / 0.40 us at tt / ss_cold /
+and the kit's KLayout deck found it clean, netgen LVS matched 71 devices and 12 ports, and
+Magic extracted 1610 fF of wiring from its 11328 µm². Its own start-up row, one extracted
+cell with a schematic bias_mirror, gives 0 / 0.74 / 1.46 / 0.04 / 0.08 us at tt / ss_cold /
 ff_hot / ss_hot / ss_cold_rlow against 2 us, where zero means settled before the supply
-reached 1.62 V. Its untrimmed offset is -6.6 to 6.8 mV (3 sigma, 30 samples at tt).
+reached 1.62 V. Its untrimmed offset is -5.5 to 7.1 mV (3 sigma, 30 samples at tt).
 
 The model row compares the behavioural model (Behavioural model, in doc/) with the
-transistors' own two-tone at each corner. The three planted faults were each caught by the item
+transistors' own two-tone at each corner, both at the twotone bench's code, where the model's
+cutoff is within 0.05 % of the ac bench's. The three planted faults were each caught by the item
 they aim at in the same run. The fault servo_mirror_swapped (the shift servo's mirror output
 drawn with drain and gate swapped) left the drawn cell's startup row without a figure at every
 corner, load_source_on_lp (a load source drawn on the wrong net) failed its LVS, and
 st_gate_on_input (the secondary gates on the inputs instead of the shifted nodes) took the
-filter's technique row to 3.81 dB (Design notes, Results of the present design).
+filter's technique row to 2.73 dB (Design notes, Results of the present design).
 
 The corner crossings that are not locked corners (ss at 1.98 V and -20 C, ff at 1.62 V and
 -20 C, ff at 1.98 V and 85 C with resistors and capacitors high, ff at 1.62 V and 85 C) were run
@@ -86,8 +88,11 @@ missed. Its static IM3 is -42.6 / -36.8 dBc at 0.22 / 0.27 V per tone at tt and 
 at ss_hot against 0.5. The transconductor's g1 and g3 curves (doc/mgtr_gm_curves.png, `make
 mgtr-curves`, extracted core at tt) show the secondary pair's g3 positive only within 0.24 V of
 zero input.
-The Design review also keeps two findings whose rebuild is still to come (R21, the two
-integrating DDAs on one node, and R23, the DDA's structure).
+`make mismatch-scan` ran the operating point over 60 fixed mismatch seeds at tt with no sample
+voided and every node within 15.3 mV of vcm, and the start-up over 8 samples (Design notes,
+Common-mode amplifier and one integrator a node). Under mismatch at ss_cold_rlow, which the
+im3_mismatch row does not judge, one of 8 samples gives -32.65 dBc against -34 dBc (Design
+notes, IM3 under mismatch at ss_cold_rlow); it stays on the pending list.
 
 The Design notes keep each failure with its cause and fix, and the Design review keeps the
 review findings with the runs that cover them (both in doc/). The layout is described in
@@ -102,8 +107,8 @@ the filter.
 |---|---|---|
 | tracker (top) | design/tracker.spice | inp inn outp outn code0 … code5 ibias vcm vdd vss |
 | rcpole | design/rcpole.spice | inp inn rcp rcn code0 … code5 vss |
-| mgtr_gm (drawn) | design/mgtr_gm.spice, layout/mgtr_gm.py | inp inn outp outn vctl vfb vbn vbp vcm vdd vss |
-| cmfb_dda (drawn inside mgtr_gm) | design/cmfb_dda.spice | outp outn vcm vfb vbn vdd vss |
+| mgtr_gm (drawn) | design/mgtr_gm.spice, layout/mgtr_gm.py | inp inn outp outn vctl vfb vint vbn vbp vcm vdd vss |
+| cmfb_dda (drawn inside mgtr_gm) | design/cmfb_dda.spice | outp outn vcm vfb vint vbn vdd vss |
 | capbank6 | design/capbank6.spice | p n code0 … code5 vss |
 | bias_mirror | design/bias_mirror.spice | ibias vbn vbp vcas vcm vdd vss |
 
@@ -127,7 +132,9 @@ everything that failed is on the pending list.
 | `make bench BENCH=twotone CORNER=ss_cold` | one bench at one corner while designing |
 | `make blocks` | the block characterisation decks at typical |
 | `make bank-im3` | node A's bank alone at node A's two-tone swing, at tt and ff_hot |
-| `make crossings` | the corner crossings, once outside CI (crossings/tracker_crossings.toml) |
+| `make crossings` | the corner crossings that are not locked corners, once outside CI (crossings/tracker_crossings.toml) |
+| `make mismatch-scan` | the filter's operating point over 60 fixed mismatch seeds (op_scan) and its start-up over 8, at tt on the extracted core |
+| `make mgtr-curves` | the transconductor's g1 and g3 against differential input at tt, of the cell, the main pair and the secondary pair (doc/mgtr_gm_curves.png) |
 | `make cell-sweep` | the transconductor's DC sweep at the five locked corners, which gives on the extracted core a Gm of 4.98 to 6.53 mS, a g3 of +0.30 to +1.25 mS/V² for the secondary pair alone and a g3_ratio of 0.14 to 0.80 |
 | `make attempt ATTEMPT=doc/attempts/tail_on_servo.patch BENCH=technique CORNERS=tt` | copies the tracked files to build/attempt, applies a design attempt's patch there (the attempts of the Design notes), redraws and extracts the core, and runs one bench at CORNERS |
 | `make gds extracted plot` | draws the core into build/gds, extracts it with its fingers merged, and renders doc/mgtr_gm_layout.png |
@@ -152,11 +159,12 @@ The bench, filter, cell-sweep and bank-im3 targets draw and extract the core fir
 | startup | 10 µs supply ramp, codes 0 and 63, settling of the output common mode and the four vls, with the run voided unless both nodes end within 50 mV of vcm, vcm and every vls within 10 mV of the operating point, and the supply current within 2 % of the operating point's | settle_us p_mw |
 | cell_startup (signoff/mgtr_gm.toml) | one drawn cell as the damping cell with a schematic bias_mirror, 10 µs supply ramp, settling of its output common mode and vls | settle_us |
 | offset | one mgtr_gm in unity feedback, 30 mismatch samples | vos_mv |
-| node_caps (no row) | capacitance per side of the pole node, node A and the output at codes 0 and 63, from the operating point | n0_pole n0_nodea n0_output, with c0_ and unit_ figures in fF |
+| node_caps (no row) | capacitance per side of the pole node, node A and the output at codes 0 and 63, the mean of both sides, from the operating point | n0_pole n0_nodea n0_output, with c0_ and unit_ figures in fF |
 | capbank6_im3 (no row) | node A's bank alone, fed from 200 ohm per side, 45 and 50 MHz at 0.27 V per tone | im3_dbc msb_plate_min_v msb_plate_max_v |
-| mgtr_gm_dc (no row) | one cell's DC transfer at its input common mode of vcm and vcm ± 30 mV, outputs held at vcm, then again with vct held at vss (main pair alone) and with vtg held at vss (secondary pair alone) | Gm and static two-tone IM3 at 0.22 and 0.27 V per tone, g1 and g3 of the cell, of the main pair alone and of the secondary pair alone, and g3_ratio, from measure.sweep |
+| mgtr_gm_dc (no row) | one cell's DC transfer at its input common mode of vcm and vcm ± 30 mV, outputs held at vcm (which leaves the cell's loop open and its loads nearly off, and changes no differential current), then again with vct held at vss (main pair alone) and with vtg held at vss (secondary pair alone) | Gm and static two-tone IM3 at 0.22 and 0.27 V per tone, g1 and g3 of the cell, of the main pair alone and of the secondary pair alone, and g3_ratio, from measure.sweep |
 | technique (command) | a netlist copy with vct tied to vss, recoded to the original's cutoff, two-tone on both | im3_gain_db recode_err_pct |
-| model (command) | the behavioural model's block benches (mgtr_gm_dc, node_caps, cm_impedance, mgtr_gm_noise, rcpole_noise), its prediction, and the twotone bench for comparison | im3_err_db, with the model's and the transistors' IM3 |
+| model (command) | the behavioural model's block benches (mgtr_gm_dc, mgtr_gm_ac, node_caps, cm_impedance, mgtr_gm_noise, rcpole_noise), its prediction at the twotone bench's code, the twotone bench, and the ac bench at that code for the cutoff | im3_err_db model_fc_err_pct, with the model's and the transistors' IM3 and cutoff |
+| op_scan (no row) | the filter's operating point, each node's common mode against a 30 mV window and each node's integrator (vint) against the rails | cm_a_mv cm_b_mv vint_a vint_b |
 | response (no row, doc/tools/curves.toml) | every code's -3 dB point, then the response of the codes nearest 50, 100 and 150 MHz into code*.dat | code50 code100 code150 |
 
 Sources are 50 ohm per side with the common mode copied from vcm, code pins are driven

@@ -92,7 +92,7 @@ loops at the beat. Attempts (`make attempt ATTEMPT=... BENCH=technique`, extract
 | doc/attempts/tail_on_servo.patch | -44.1 / -42.5 | 1.5 dB |
 | doc/attempts/tail_behind_pfet.patch (tail gate through a long pfet) | -45.7 / -41.0 | 4.6 dB |
 | doc/attempts/loads_long.patch (loads at l = 1 µm, 96 fingers) | -43.5 / -38.7 | 4.8 dB |
-| present, `make signoff` | -45.6 / -41.4 | 4.2 dB |
+| present, `make signoff` | -45.4 / -40.7 | 4.77 dB |
 
 The pfet and the long loads give more technique gain but were not taken. The pfet starts
 wrong (next), and the long loads cost 2 dB of IM3 at tt and twice the load area.
@@ -117,8 +117,10 @@ the bottom of their range through the ramp and the DDA's integrator wound up. Lo
 fingers lift the load gates at ss_cold, and a 9.8 µm integrator capacitor recovers twice as
 fast. The
 integrator alone at 13.8 µm still gives 2.07 µs (`make attempt
-ATTEMPT=doc/attempts/integrator_large.patch BENCH=startup CORNERS=ss_cold`); the present
-design gives 0.96 µs there and 1.61 µs worst, at ff_hot, where the ramp sets it.
+ATTEMPT=doc/attempts/integrator_large.patch BENCH=startup CORNERS=ss_cold`, on the amplifier
+before its rebuild). The rebuilt amplifier, with four times the integrator's current on a
+19.6 µm capacitor, gives 1.06 µs there and 1.61 µs worst, at ff_hot, where the ramp sets it
+(`make signoff`).
 
 ### Noise at ss_hot
 
@@ -127,13 +129,14 @@ milliampere, and the loads now carry only the main pair's current, because the s
 idles at a few microamps. The noise bench gives 7.31 nV/rtHz at ss_hot on the extracted core
 (`make signoff`). The cross-node canceller of the previous cell (0.67 mA) is removed, because
 the two nodes' common-mode loops hold without it at every locked corner. That pays for the main
-pair's current: the filter draws 21.36 mW at tt.
+pair's current. The filter draws 21.70 mW at tt, of which the rebuilt amplifiers' doubled
+sense current takes about 0.3 mW.
 
 ### Layout limits
 
 Magic reads a res_high_po body shorter than 0.51 µm as too narrow, so the main-pair
 degeneration is four strips of 2.85/2.08 µm rather than two short ones. The drawn cell is
-10808 µm² (Transconductor layout).
+11328 µm² (Transconductor layout).
 
 ### Common-mode amplifier and one integrator a node
 
@@ -157,20 +160,23 @@ and 63 at tt (`make attempt ATTEMPT=doc/attempts/dda_integrator_small.patch BENC
 
 The sense gates sit on the filter nodes, and their capacitance changes as a pair steers.
 The present 4/1 µm pairs over 26 µm of res_high_po give -45.2 dBc at ss_cold (`make bench
-BENCH=twotone CORNER=ss_cold`, extracted core), against -47.2 dBc with the old amplifier on the
-schematic. Larger gates are worse: 8/1 µm pairs gave -44.7 dBc (`make attempt
+BENCH=twotone CORNER=ss_cold`, extracted core), against -46.5 dBc with the amplifier before its
+rebuild (`signoff sim signoff/tracker.toml twotone --corner ss_cold --samples 0` on commit
+eba1077). Larger gates are worse: 8/1 µm pairs gave -44.7 dBc (`make attempt
 ATTEMPT=doc/attempts/dda_sense_8x1.patch BENCH=twotone CORNERS=ss_cold`). Smaller and more
-degenerated pairs, 2/0.5 µm over 39 µm, gave SMALLTT but the start-up at ff_hot took SMALLSU
-(doc/attempts/dda_sense_small.patch, BENCH=startup CORNERS=ff_hot). The gate-shift servos of
-Gfb and Gd, which follow the output node's common mode, settled last, 0.24 µs after the end of
-the ramp, as the node's common mode crept with the supply. The wider range multiplies the
-mirrors' supply-dependent error.
+degenerated pairs, 2/0.5 µm over 39 µm, gave -45.9 dBc, but the start-up at ff_hot took 2.06 µs
+against the row's 2 µs (doc/attempts/dda_sense_small.patch, BENCH=twotone CORNERS=ss_cold and
+BENCH=startup CORNERS=ff_hot). The gate-shift servos of Gfb and Gd, which follow the output
+node's common mode, settled last, 0.24 µs after the end of the ramp, as the node's common mode
+crept with the supply. The likely cause is the wider range, which multiplies the mirrors'
+error, and that error changes with the supply.
 
 `make mismatch-scan` runs the operating point over 60 fixed mismatch seeds and the startup
 bench over 8, both at tt on the extracted core. The op_scan bench voids a sample with a node
 more than 30 mV from vcm or an integrator within 0.1 V of a rail. No sample was voided. Node A
-sat -25.7 to +19.8 mV from vcm (8.9 mV sigma) and the output -21.0 to +18.8 mV (9.4 mV
-sigma), with vint of node A at 0.50 to 0.59 V. The eight start-ups settled in 0.62 to 0.65 µs.
+sat -15.3 to +13.5 mV from vcm (7.7 mV sigma) and the output -11.3 to +14.8 mV (6.4 mV
+sigma), with vint at 0.48 to 0.59 V at node A and 0.50 to 0.57 V at the output. The eight
+start-ups settled in 0.61 to 0.65 µs.
 
 ### Cell decks with their outputs held
 
@@ -194,22 +200,32 @@ blocks as schematics, printed SIGNOFF PASS for both configurations:
 
 | row | worst | where |
 |---|---|---|
-| function (10 MHz over 500 MHz) | 40.9 dB | ss_hot |
-| reject_500 / reject_700 | 40.8 / 49.5 dB | ss_hot |
-| im3 | -38.5 dBc | ss_cold_rlow (-45.4 at tt) |
-| im3_mismatch (8 samples at tt) | -41.4 dBc | sample 1 |
-| technique / recode | 4.20 dB / 1.02 % | tt |
+| function (10 MHz over 500 MHz) | 41.5 dB | ss_cold |
+| reject_500 / reject_700 | 41.4 / 50.2 dB | ss_cold |
+| im3 | -37.9 dBc | ss_cold_rlow (-45.4 at tt) |
+| im3_mismatch (8 samples at tt) | -40.7 dBc | sample 1 |
+| technique / recode | 4.77 dB / 0.97 % | tt |
 | noise | 7.31 nV/rtHz | ss_hot |
-| tracking 50 / 100 / 150 MHz | 0.99 / 1.92 / 1.97 % | ss_hot |
-| cmfb margin code 0 / 63 | 77.3 / 64.8 deg | ff_hot |
+| tracking 50 / 100 / 150 MHz | 1.03 / 2.33 / 2.15 % | ss_cold / ss_hot / ss_cold_rlow |
+| cmfb margin code 0 / 63 | 69.0 / 65.2 deg | ff_hot |
 | startup | 1.61 µs | ff_hot |
-| power | 21.36 mW | tt |
-| model_im3 | 2.12 dB | ss_hot |
-| offset (reported) | -6.6 to 6.0 mV, 3 sigma | tt |
-| ripple (stretch) | 1.58 dB, missed | ss_cold |
+| power | 21.70 mW | tt |
+| model_im3 | 1.95 dB | ss_cold (0.49 at tt) |
+| offset (reported) | -8.1 to 8.2 mV, 3 sigma | tt |
+| ripple (stretch) | 1.54 dB, missed | ss_cold |
 
 The planted faults were caught in the same run: servo_mirror_swapped fails the drawn cell's
-startup row, load_source_on_lp its LVS, and st_gate_on_input the filter's technique row.
+startup row, load_source_on_lp its LVS, and st_gate_on_input the filter's technique row (2.73 dB against 4).
+
+### IM3 under mismatch at ss_cold_rlow
+
+The im3_mismatch row judges its 8 samples at tt. Run at ss_cold_rlow, one sample misses the
+specification's -34 dBc: sample 1 gives -32.65 dBc, and the 8 samples lie between -38.15 and
+-32.65 dBc (`make bench BENCH=twotone CORNER=ss_cold_rlow`, extracted core). Both nodes of that
+sample sit within 9 mV of vcm, so the common-mode loops are not the cause. The design before the
+amplifier's rebuild gave -32.99 dBc at the same sample (the same command on commit eba1077).
+The nominal figure there is -37.9 dBc, so mismatch costs up to 5 dB at the corner where the
+main pair's degeneration is weakest against the transistors. This stays on the pending list.
 
 ## The previous cell
 

@@ -2,8 +2,8 @@
 
 One mgtr_gm is drawn flat with its cmfb_dda and the servos of both pairs, from SKY130 layers,
 by `layout/mgtr_gm.py` (klayout.db). `make gds` writes `build/gds/mgtr_gm.gds`, which is never
-committed, and `make plot` renders the picture below from it. The cell is 64.5 um wide and
-167.5 um tall (10808 um², as `signoff run signoff/mgtr_gm.toml` records it).
+committed, and `make plot` renders the picture below from it. The cell is 62.7 um wide and
+180.6 um tall (11328 um², as `signoff run signoff/mgtr_gm.toml` records it).
 
 ![mgtr_gm layout](mgtr_gm_layout.png)
 
@@ -14,15 +14,16 @@ capacitors in a row of their own above them. Rows are listed from the bottom up.
 
 | row | kind | devices | arrangement |
 |---|---|---|---|
-| 1, 2 | nfet | DDA mirror nfets xnr, xnro, xnrx, xns, xnsx and xnsw (lvt, 1 x 1 um units) | xnrx xnr xnro xns xnsx, mirrored about the middle, with xnsw in the middle of row 2 |
-| 3 | nfet | DDA sense pair xm1 and xm2 (lvt) with its tail xmt1, xnref, sinks xskp and xskn, servo replicas xcr and xsr, secondary pair xst1 and xst2 with the control transistors xct1 and xct2 | xm1 and xm2 share their source between two dummies, xskp and xskn share vss, and xst1 xct1 xct2 xst2 stand on one diffusion between two dummies with xcr xsr beside them |
-| 4 | res | DDA sense resistors xrsp and xrsn, input common-mode resistors xri1 and xri2, main-pair degeneration xrdp and xrdn, xrr, DDA xr3 | xrdp and xrdn as ABBA between two dummies, then xri1 and xri2, then the DDA's xrsp and xrsn on either side, xrr and xr3 at the right end |
+| 1 | nfet | DDA mirror nfets xnr, xnro and xns (lvt, 4/2 um fingers), the four DDA tails xt1p, xt2p, xt2n and xt1n | xnr xnro xns, the tails, then xns xnro xnr |
+| 2 | nfet | DDA mirror nfets xnrx, xnr, xnro, xns, xnsw and xnsx | xnrx, xnr xnro xns mirrored about xnsw, then xnsx |
+| 3 | nfet | DDA sense pairs xm1p, xm2p, xm1n and xm2n (lvt), xnref, sinks xskp and xskn, servo replicas xcr and xsr, secondary pair xst1 and xst2 with the control transistors xct1 and xct2 | xm1p xm2p xm1n xm2n between two dummies, xskp and xskn share vss, and xst1 xct1 xct2 xst2 stand on one diffusion between two dummies with xcr xsr beside them |
+| 4 | res | DDA degeneration xrdgp and xrdgn, input common-mode resistors xri1 and xri2, main-pair degeneration xrdp and xrdn, xrr, DDA xr3 | xrdp and xrdn as ABBA between two dummies, then xri1 and xri2, then the DDA's xrdgp and xrdgn on either side, xrr and xr3 at the right end |
 | 5 | nfet | main pair xmt1 and xmt2 (lvt), a quarter of the tail xmtail on each side, main-pair replica xtr and xmr at the right end | ABBA between dummies, 6 fingers to a unit |
 | 6 | nfet | main pair, a quarter of the tail on each side | BAAB between dummies, 5 fingers to a unit |
 | 7 | res | level-shift resistors xrsp and xrsn, gate common-mode resistors xrgp and xrgn | xrsp and xrsn side by side, then xrgp and xrgn side by side with their gcm ends together |
 | 8 to 11 | pfet | loads xml1 and xml2 | ABBA and BAAB in turn, 6 fingers to a unit, dummies at the row ends |
 | 12 | pfet | xpct, servo mirror xpd and xpm, xpmr, DDA second-stage pfet xm3 | xpd and xpm share vdd |
-| 13 to 15 | pfet | DDA mirror pfets xp1, xp2, xp2n, xp1n, xp1o and xp2w (1 x 1 um units) | xp1 and xp2 side by side in every row with the same finger count, each row mirrored about its middle |
+| 13 to 15 | pfet | DDA mirror pfets xp1, xp2, xp2n, xp1n, xp1o and xp2w (4/2 um fingers) | xp1 and xp2 side by side in every row with the same finger count, each row mirrored about its middle |
 | 16 | res | load degeneration xrlp and xrln, main tail's gate resistor xrtg | xrlp and xrln as ABBA, xrtg at the right end |
 | 17 | MIM | bypass capacitors xcsp and xcsn, vls capacitor xcls, DDA integrating capacitor xcw | |
 
@@ -36,8 +37,9 @@ symmetrically about its middle, as do xct1 and xct2. This is the common centroid
 fingers allow. The replica stack xcr and xsr has its own diffusion next to the dummy of xst1,
 with xsr nearest the pair, because the servo sets the pair's current through this match.
 
-The DDA sense transistors have one finger each, so they are interdigitated as a single A B
-pair on a shared source. A transistor dummy has the net beside it on its source, drain and
+The DDA sense transistors have one finger each. The two pairs stand side by side, each pair's
+two devices next to each other, and a pair's tails stand next to each other in row 1, because
+a tail mismatch appears across the pair's degeneration. A transistor dummy has the net beside it on its source, drain and
 gate (the gate is tied to the outer diffusion in li), so it is off and LVS drops it as a
 shorted device. The two resistor dummies have both ends on tail.
 
@@ -114,8 +116,8 @@ present width, and four rows give every unit of the loads 6). The capacitors nee
 `ROWS`.
 
 A resistor longer than 5 um is folded into equal strips in series, joined in li at alternate
-ends (xri1 and xri2 are four strips of 5 um, xr3 seven of 4.855 um, the DDA's xrsp and xrsn ten
-of 5 um, xrgp and xrgn thirty of 5 um, xrtg forty-four of 4.91 um). Magic needs a res_high_po
+ends (xri1 and xri2 are four strips of 5 um, xr3 seven of 4.855 um, the DDA's xrdgp and xrdgn six
+of 4.333 um, xrgp and xrgn thirty of 5 um, xrtg forty-four of 4.91 um). Magic needs a res_high_po
 body of at least 0.35 um between the contact regions, which is 0.51 um of drawn length, so a
 shorter resistor is drawn at 0.51 um and the script prints its name. LVS compares resistor lengths within 1 %, so the
 schematic must give such a resistor l = 0.51 um.
@@ -133,7 +135,7 @@ and the kit's KLayout deck, netgen matches the extracted netlist to `design/mgtr
 `design/cmfb_dda.spice`, and Magic extracts wiring capacitance only. cmfb_dda is listed with an
 empty layout, because the LVS of mgtr_gm takes its subcircuit from that schematic.
 
-In the last `make signoff` DRC was clean, LVS matched 55 devices and 11 ports, and 1530 fF of wiring were extracted.
+In the last `make signoff` DRC was clean, LVS matched 71 devices and 12 ports, and 1610 fF of wiring were extracted.
 
 The start-up bench (`benches/cell_startup.sp`) ramps the supply from zero to its corner value in
 10 us with one drawn cell, connected as the damping cell and loaded with 1 pF per side, and a

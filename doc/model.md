@@ -99,11 +99,11 @@ the same bench read im3_err_db of 4.25 dB at ss_cold and 2.94 dB at ss_hot.
 | g1, g2, g3 | benches/blocks/mgtr_gm_dc.sp, one cell with its own bias_mirror, outputs held at vcm, sweep ±1.2 V differential at vcm | least-squares cubic over each cell's span; small-signal g1 over ±50 mV |
 | h2 | the same sweep's common-mode output current | least-squares quadratic over each cell's span |
 | dg1/dvcm at DC | the same deck's sweeps at vcm ± 30 mV | small-signal g1 at each, over 60 mV (printed only) |
-| dg1/dvcm against frequency | benches/blocks/mgtr_gm_ac.sp, both inputs driven in common mode at a differential offset of ±50 mV (common_offset_v), outputs held | difference of the two differential currents over twice the offset |
+| dg1/dvcm against frequency | benches/blocks/mgtr_gm_ac.sp, both inputs driven in common mode at a differential offset of ±50 mV (common_offset_v), outputs held differentially about a floating node | difference of the two differential currents over twice the offset |
 | c0, Cu, g, τ of each node | benches/node_caps.sp, the whole filter with each node driven differentially at 10 MHz and codes 0 and 63, read by the deck as the mean of the node's two sides | imaginary and real part of the node admittance at code 0 and its growth to code 63; τ = (g63 − g0)/(ω²·63·Cu) |
-| gm, yin, yout, yrev | benches/blocks/mgtr_gm_ac.sp, one cell with its own bias_mirror, outputs held at vcm, 1 MHz to 2 GHz at 100 points a decade | the differential two-port, forward (inputs driven) and reverse (outputs driven) |
+| gm, yin, yout, yrev | benches/blocks/mgtr_gm_ac.sp, one cell with its own bias_mirror, outputs held differentially about a floating node, so that the cell's loop sets their common mode, 1 MHz to 2 GHz at 100 points a decade | the differential two-port, forward (inputs driven) and reverse (outputs driven) |
 | common-mode impedances | benches/cm_impedance.sp, the whole filter at the twotone bench's code, common-mode current into each side of node A and of the output, 1 MHz to 1 GHz | common-mode voltage of both nodes per ampere |
-| cell noise | benches/blocks/mgtr_gm_noise.sp, one cell with its inputs at vcm, outputs into 10 Ω noiseless | differential output current density, 1 MHz to 1 GHz |
+| cell noise | benches/blocks/mgtr_gm_noise.sp, one cell with its inputs at vcm, outputs into 10 Ω noiseless each to a floating node | differential output current density, 1 MHz to 1 GHz |
 | R1 noise | benches/blocks/rcpole_noise.sp, rcpole with 50 Ω noiseless source resistors, output shorted | differential short-circuit current density |
 
 The node_caps bench reads each node as (p − n)/2 of the currents into its two sides, the
@@ -129,43 +129,45 @@ run left in FOLDER (build/signoff/tracker.sim.model/spec/model/CORNER after `mak
 BENCH=model CORNER=CORNER`) and prints the model's cutoff error at each code, at the codes
 whose transistor cutoffs lie nearest 50, 100 and 150 MHz, and the worst.
 
-The tables below come from `signoff sim signoff/tracker.toml model --corner CORNER`, the
-command that `make bench BENCH=model CORNER=CORNER` runs, at each locked corner, on the
-extracted mgtr_gm core with the other blocks as schematics. `python3 -m model.cutoffs` and
-`make signoff` were not run on this model, so the cutoff of every code was last checked on the
-previous cmfb_dda (0.19 % or better at every code).
+The tables below come from the model bench of `make signoff`, at each locked corner, on the
+extracted mgtr_gm core with the other blocks as schematics. `python3 -m model.cutoffs` was not
+rerun on the present design, so the cutoff of every code was last checked on the amplifier
+before its rebuild (0.19 % or better at every code).
 
 | corner | twotone code | model code | ac cutoff | model cutoff | error |
 |---|---|---|---|---|---|
-| tt | 16 | 16 | 100.09 MHz | 100.11 MHz | 0.011 % |
-| ss_cold | 11 | 11 | 101.55 MHz | 101.47 MHz | 0.081 % |
-| ff_hot | 21 | 21 | 101.25 MHz | 101.43 MHz | 0.179 % |
-| ss_hot | 10 | 10 | 97.90 MHz | 97.95 MHz | 0.050 % |
-| ss_cold_rlow | 23 | 23 | 101.15 MHz | 101.09 MHz | 0.054 % |
+| tt | 16 | 16 | 100.09 MHz | 100.11 MHz | 0.013 % |
+| ss_cold | 11 | 11 | 101.55 MHz | 101.53 MHz | 0.027 % |
+| ff_hot | 21 | 21 | 101.25 MHz | 101.38 MHz | 0.125 % |
+| ss_hot | 10 | 10 | 97.90 MHz | 97.95 MHz | 0.048 % |
+| ss_cold_rlow | 23 | 23 | 101.15 MHz | 101.13 MHz | 0.018 % |
 
 | corner | dg1/dvcm at DC / 5 MHz / 90 MHz | model IM3 | without the common-mode path | transistors | im3_err_db | model_im3 (at most 3 dB) | model noise at 10 MHz |
 |---|---|---|---|---|---|---|---|
-| tt | 0.30 / 3.61 / 5.70 mS/V | −44.71 dBc | −46.37 dBc | −45.44 dBc | 0.73 | met | 4.97 nV/rtHz |
-| ss_cold | 0.39 / 3.46 / 6.00 mS/V | −46.72 dBc | −49.74 dBc | −45.18 dBc | 1.54 | met | 5.47 nV/rtHz |
-| ff_hot | 0.27 / 4.13 / 5.15 mS/V | −42.55 dBc | −43.32 dBc | −42.47 dBc | 0.09 | met | 4.50 nV/rtHz |
-| ss_hot | 0.30 / 3.03 / 4.10 mS/V | −46.81 dBc | −48.09 dBc | −45.01 dBc | 1.80 | met | 6.09 nV/rtHz |
-| ss_cold_rlow | 0.68 / 5.65 / 8.30 mS/V | −38.98 dBc | −40.73 dBc | −37.88 dBc | 1.11 | met | 4.81 nV/rtHz |
+| tt | 0.30 / 3.63 / 1.95 mS/V | −44.95 dBc | −46.37 dBc | −45.44 dBc | 0.49 | met | 6.02 nV/rtHz |
+| ss_cold | 0.39 / 3.45 / 2.99 mS/V | −47.13 dBc | −49.77 dBc | −45.18 dBc | 1.95 | met | 5.73 nV/rtHz |
+| ff_hot | 0.27 / 4.18 / 1.35 mS/V | −42.60 dBc | −43.30 dBc | −42.47 dBc | 0.13 | met | 6.44 nV/rtHz |
+| ss_hot | 0.30 / 3.04 / 1.80 mS/V | −46.93 dBc | −48.10 dBc | −45.01 dBc | 1.92 | met | 7.15 nV/rtHz |
+| ss_cold_rlow | 0.68 / 5.69 / 3.16 mS/V | −39.28 dBc | −40.75 dBc | −37.88 dBc | 1.40 | met | 5.13 nV/rtHz |
 
 The slopes are the bench's gm_cm_slope_ms_per_v, gm_cm_pull_beat_ms_per_v and
-gm_cm_pull_2f1_ms_per_v. The model's cutoff lies within 0.18 % of the ac bench's at the
-twotone code, and its IM3 within 1.8 dB of the transistors' at every locked corner. It is lower
-than the transistors' at four corners and 0.7 dB higher at tt (see Limits). Its noise is low
-because the cell noise bench gives each cell its own bias_mirror, while the filter shares one
-among four cells, and the node-to-gate capacitors of the top level are not in the cell bench.
-The noise row is judged on the transistors alone.
+gm_cm_pull_2f1_ms_per_v. The model's cutoff lies within 0.13 % of the ac bench's at the
+twotone code, and its IM3 within 2.0 dB of the transistors' at every locked corner. It is lower
+than the transistors' at four corners and 0.5 dB higher at tt (see Limits). Its noise lies 2 to
+4 % below the noise row's (6.20, 5.95, 6.53, 7.31 and 5.29 nV/rtHz), because the cell noise
+bench gives each cell its own bias_mirror, while the filter shares one among four cells. The
+noise row is judged on the transistors alone.
+
+The cell's ac and noise decks short its outputs differentially through a floating node, so that
+the cell's own loop holds the outputs' common mode through the loads, as each node's loop does
+in the filter. With both outputs held at vcm instead, the loop had nothing to act on, the loads
+ran nearly off, and the model's noise read 10 to 32 % low and its pull at 90 MHz two to four
+times high (Design notes, Cell decks with their outputs held).
 
 ## Curves
 
-The curve targets read the parameters of the last `make signoff` (build/signoff/tracker/spec/model).
-The tables and plots below were printed by those targets after a `make signoff` that ran the
-model with a flat g1 and the p-side node laws, before the cells' two-ports and the bank loss
-entered the network (extracted core). They have not been redrawn on the present model, so the
-2 to 3 % cutoff errors in the second table belong to that model.
+The curve targets read the parameters of the last `make signoff` (build/signoff/tracker/spec/model,
+extracted core), and the tables below are what they printed after the present `make signoff`.
 
 `make im3-levels` reruns the twotone bench at tt at −24, −18, −15, −12, −9 and −6 dBm per tone
 (`python3 -m model.levels`), and `make iip3` draws doc/model_im3.png from the model at tt with
@@ -173,26 +175,26 @@ those points on it:
 
 | dBm per tone | −24 | −18 | −15 | −12 | −9 | −6 |
 |---|---|---|---|---|---|---|
-| model IM3 (dBc) | −77.6 | −62.8 | −54.3 | −45.0 | −35.8 | −29.5 |
-| model IIP3 (dBm) | 14.8 | 13.4 | 12.1 | 10.5 | 8.9 | 8.8 |
-| transistors IM3 (dBc) | −73.9 | −60.9 | −53.7 | −45.4 | −35.3 | −25.6 |
+| model IM3 (dBc) | −74.1 | −60.8 | −53.3 | −45.0 | −36.1 | −29.4 |
+| model IIP3 (dBm) | 13.0 | 12.4 | 11.6 | 10.5 | 9.1 | 8.7 |
+| transistors IM3 (dBc) | −74.6 | −61.4 | −54.0 | −45.4 | −35.2 | −25.7 |
 
 `make cutoff-curve` draws doc/model_cutoff.png from the three corners:
 
 | corner | code 0 (MHz) | code 63 (MHz) | codes for 50 / 100 / 150 MHz | worst error of those codes |
 |---|---|---|---|---|
-| tt | 252.7 | 38.0 | 45 / 17 / 7 | 2.38 % |
-| ss_cold | 212.4 | 31.8 | 35 / 12 / 4 | 2.76 % |
-| ff_hot | 298.2 | 45.5 | 56 / 22 / 11 | 0.52 % |
+| tt | 252.0 | 37.7 | 44 / 16 / 7 | 0.19 % |
+| ss_cold | 209.9 | 31.7 | 34 / 11 / 4 | 1.53 % |
+| ff_hot | 297.9 | 45.0 | 55 / 21 / 10 | 2.29 % |
 
 `make noise-curve` draws doc/model_noise.png, the output and input-referred noise from 1 to
 300 MHz:
 
 | corner | code | output noise at 10 MHz | input-referred at 10 MHz | share of R1 |
 |---|---|---|---|---|
-| tt | 17 | 4.57 nV/rtHz | 5.00 nV/rtHz | 19 % |
-| ss_cold | 12 | 4.90 nV/rtHz | 5.37 nV/rtHz | 16 % |
-| ff_hot | 22 | 4.00 nV/rtHz | 4.42 nV/rtHz | 26 % |
+| tt | 16 | 5.48 nV/rtHz | 6.02 nV/rtHz | 14 % |
+| ss_cold | 11 | 5.20 nV/rtHz | 5.73 nV/rtHz | 14 % |
+| ff_hot | 21 | 5.76 nV/rtHz | 6.44 nV/rtHz | 13 % |
 
 No curve target failed in this run.
 
@@ -204,15 +206,14 @@ series at −46 dBc, where fifth-order regrowth through the loop begins to count
 between the four cells and the banks' own nonlinearity (Design review, R19, 48 dB below the
 row) are not modelled.
 
-The cell's DC sweep and its ac bench hold the outputs at vcm with ideal sources, so the cell's
-common-mode amplifier has no loop to close and drives the load gates to a rail (vctl_v in the
-DC bench's log is 0.05 V at ss_cold). The input-side polynomial and gm do not depend on the
-loads while the outputs are held, but a sweep of the outputs on the same bench measures the
-loads far from their operating point in the filter. The model therefore carries no
-output-voltage term in the cell's polynomial. It also takes the common mode of the
-nodes from the cells' square-law currents alone, while the output swing moves a node's common
-mode as well, through the sensing pairs of cmfb_dda and the loads. Both are left in the
-differences of the table above.
+The cell's DC sweep holds the outputs at vcm with ideal sources, so the cell's common-mode
+amplifier has no loop to close there and the loads run nearly off. The input-side polynomial
+does not depend on the loads while both outputs are held at the same voltage, but a sweep of
+the outputs on that bench would measure the loads far from their operating point in the
+filter. The model therefore carries no output-voltage term in the cell's polynomial. It also
+takes the common mode of the nodes from the cells' square-law currents alone, while the output
+swing moves a node's common mode as well, through the sensing pairs of cmfb_dda and the loads.
+Both are left in the differences of the table above.
 
 The cell's two-ports come from one cell with its own bias_mirror and its own vctl, while in
 the filter two cells share a node's vctl and the four share one bias_mirror, so the cells'
