@@ -80,8 +80,8 @@ filter's technique row to 2.73 dB (Design notes, Results of the present design).
 The corner crossings that are not locked corners (ss at 1.98 V and -20 C, ff at 1.62 V and
 -20 C, ff at 1.98 V and 85 C with resistors and capacitors high, ff at 1.62 V and 85 C) were run
 once with `make crossings` on the extracted core and ended SIGNOFF PASS. Their worst figures
-are IM3 -44.0 dBc, noise 7.24 nV/rtHz, 150 MHz tracking 3.06 %, CMFB margin 66.5 deg and
-start-up 1.56 us, and the ripple (stretch) is missed there too, 1.39 to 1.55 dB (Datasheet,
+are IM3 -44.2 dBc, noise 7.23 nV/rtHz, 150 MHz tracking 3.65 %, CMFB margin 69.2 deg and
+start-up 1.56 us, and the ripple (stretch) is missed there too, 1.34 to 1.56 dB (Datasheet,
 Corner crossings). The cell's own budget on its DC sweep (`make cell-sweep`, extracted core) is
 missed. Its static IM3 is -42.6 / -36.8 dBc at 0.22 / 0.27 V per tone at tt and -37.0 /
 -31.4 dBc at ss_cold_rlow against -44 / -40 dBc, and its g3_ratio is 0.80 at ff_hot and 0.51
@@ -135,7 +135,7 @@ everything that failed is on the pending list.
 | `make crossings` | the corner crossings that are not locked corners, once outside CI (crossings/tracker_crossings.toml) |
 | `make mismatch-scan` | the filter's operating point over 60 fixed mismatch seeds (op_scan) and its start-up over 8, at tt on the extracted core |
 | `make mgtr-curves` | the transconductor's g1 and g3 against differential input at tt, of the cell, the main pair and the secondary pair (doc/mgtr_gm_curves.png) |
-| `make cell-sweep` | the transconductor's DC sweep at the five locked corners, which gives on the extracted core a Gm of 4.98 to 6.53 mS, a g3 of +0.30 to +1.25 mS/V² for the secondary pair alone and a g3_ratio of 0.14 to 0.80 |
+| `make cell-sweep` | the transconductor's DC sweep at the five locked corners, which gives on the extracted core a Gm of 4.98 to 6.53 mS at vcm, a g3 of +0.30 or more for the secondary pair alone and a g3_ratio of 0.80 at worst (ff_hot) |
 | `make attempt ATTEMPT=doc/attempts/tail_on_servo.patch BENCH=technique CORNERS=tt` | copies the tracked files to build/attempt, applies a design attempt's patch there (the attempts of the Design notes), redraws and extracts the core, and runs one bench at CORNERS |
 | `make gds extracted plot` | draws the core into build/gds, extracts it with its fingers merged, and renders doc/mgtr_gm_layout.png |
 | `make response` | the response bench at the codes nearest 50, 100 and 150 MHz at tt, ss_cold and ff_hot, once outside CI (doc/tools/curves.toml), drawn into doc/response.png |

@@ -248,17 +248,16 @@ missed at each crossing as it is at every locked corner.
 
 | figure | limit | ss, 1.98 V, -20 C | ff, 1.62 V, -20 C | ff, 1.98 V, 85 C, R and C high | ff, 1.62 V, 85 C |
 |---|---|---|---|---|---|
-| code nearest 100 MHz (cutoff) | | 17 (99.3 MHz) | 17 (100.4 MHz) | 10 (101.0 MHz) | 14 (102.0 MHz) |
-| node A common mode against vcm (mV) | | -2.9 | +3.2 | -6.8 | -1.3 |
-| rejection at 500 / 700 MHz (dB) | ≥ 30 / ≥ 40 | 42.7 / 51.5 | 41.9 / 50.7 | 40.9 / 49.7 | 40.9 / 49.7 |
-| IM3 (dBc) | ≤ -34 | -45.6 | -44.5 | -47.7 | -44.0 |
-| noise at 10 MHz (nV/rtHz) | ≤ 8 | 5.57 | 5.89 | 7.24 | 6.97 |
-| tracking error at 50 / 100 / 150 MHz (%) | ≤ 6 | 0.33 / 0.84 / 2.11 | 0.24 / 0.38 / 1.66 | 1.04 / 0.91 / 3.06 | 0.52 / 1.78 / 0.21 |
-| code 0 / code 63 (MHz) | | 255.8 / 38.8 | 262.6 / 39.0 | 203.6 / 29.5 | 241.6 / 35.6 |
-| CMFB phase margin, code 0 / 63 (deg) | ≥ 50 | 77.6 / 66.5 | 78.3 / 68.1 | 78.6 / 69.0 | 78.9 / 68.9 |
-| start-up (us) | ≤ 2 | 1.33 | 0.36 | 1.56 | 0 |
-| supply power (mW) | | 23.5 | 18.9 | 25.0 | 19.3 |
-| ripple (dB), stretch | ≤ 0.5 | 1.39 | 1.50 | 1.55 | 1.43 |
+| code nearest 100 MHz (cutoff) | | 17 (99.8 MHz) | 17 (100.8 MHz) | 10 (101.5 MHz) | 15 (98.5 MHz) |
+| node A common mode against vcm (mV) | | -2.7 | +9.1 | -11.5 | -1.2 |
+| rejection at 500 / 700 MHz (dB) | ≥ 30 / ≥ 40 | 42.9 / 51.7 | 42.0 / 50.9 | 41.1 / 49.9 | 42.2 / 50.9 |
+| IM3 (dBc) | ≤ -34 | -44.9 | -44.3 | -48.1 | -44.2 |
+| noise at 10 MHz (nV/rtHz) | ≤ 8 | 5.57 | 5.89 | 7.23 | 6.97 |
+| tracking error at 50 / 100 / 150 MHz (%) | ≤ 6 | 0.32 / 0.21 / 2.65 | 0.67 / 0.69 / 1.41 | 0.47 / 1.39 / 3.65 | 0.05 / 1.71 / 0.58 |
+| CMFB phase margin, code 0 / 63 (deg) | ≥ 50 | 71.5 / 69.7 | 72.1 / 70.4 | 71.6 / 70.0 | 70.8 / 69.2 |
+| start-up (us) | ≤ 2 | 1.33 | 0.51 | 1.56 | 0 |
+| supply power (mW) | | 23.9 | 19.3 | 25.3 | 19.6 |
+| ripple (dB), stretch | ≤ 0.5 | 1.34 | 1.56 | 1.50 | 1.37 |
 | cell Gm (mS) | | 6.03 | 6.22 | 5.15 | 5.55 |
 | cell static IM3 at 0.22 / 0.27 V per tone (dBc) | | -43.5 / -36.7 | -42.5 / -35.5 | -45.5 / -40.4 | -41.8 / -36.9 |
 | g3 of the secondary pair (mS/V²), g3_ratio | | +1.24, 0.12 | +1.49, 0.12 | +0.30, 0.63 | +0.38, 0.68 |
@@ -442,19 +441,22 @@ at 208.7 MHz at ss_cold.
 ## Not yet met
 
 Every locked row is met at each corner that judges it, both configurations end SIGNOFF PASS,
-and the corner crossings meet every binding row (Corner crossings). One item stays open, and
-the design notes keep its cause and the attempts made.
+and the corner crossings meet every binding row (Corner crossings). Two items stay open, and
+the design notes keep their causes and the attempts made.
 
 - The cell's own budget on its DC sweep is missed (`make cell-sweep`, extracted core). Its
   static IM3 is -42.6 / -36.8 dBc at 0.22 / 0.27 V per tone at tt and -37.0 / -31.4 dBc at
   ss_cold_rlow against -44 / -40 dBc, and the ratio of its g3 to the main pair's is 0.80 at
   ff_hot and 0.51 at ss_hot against 0.5. It is missed at three of the four crossings as well.
-  The filter's im3 row holds with 4.5 dB to spare at every corner and with 10 dB at every
+  The filter's im3 row holds with 3.9 dB to spare at every corner and with 10 dB at every
   crossing.
+- Under mismatch at ss_cold_rlow, which the im3_mismatch row does not judge, one of 8 samples
+  gives -32.65 dBc against -34 dBc (`make bench BENCH=twotone CORNER=ss_cold_rlow`, extracted
+  core). The row's own 8 samples at tt give -40.7 dBc at worst.
 
 Of the stretch rows, which gate nothing, IM3 at tt is met and the passband ripple is missed at
 every corner and crossing. The ac bench finds the gain highest at 1 MHz and lowest near 70 MHz
-in every case, tt included (1.36 dB), so the droop lies in the nominal response as well as in
+in every case, tt included (1.31 dB), so the droop lies in the nominal response as well as in
 the RC pole and the biquad not tracking over the corners.
 
 The capacitor banks, the RC pole and bias_mirror are not drawn, so their figures come from

@@ -38,7 +38,7 @@ The secondary pair's g3 is positive at every corner and common mode. It is weake
 its exponential turn-on is softest, so the cancellation misses the target of half the main
 pair's g3 at ff_hot and ss_hot. The static IM3 misses the architecture's per-cell budget of
 -44 and -40 dBc. The main pair was degenerated less than that budget asks because the noise
-row at ss_hot needed the Gm per milliampere (below). The filter's im3 row holds with 4.5 dB to
+row at ss_hot needed the Gm per milliampere (below). The filter's im3 row holds with 3.9 dB to
 spare at every corner, so the cell's static IM3 proved a poor guide to the filter, as it was
 for the previous cell. The targets stay on the pending list as cell_budget.
 
@@ -216,6 +216,26 @@ blocks as schematics, printed SIGNOFF PASS for both configurations:
 
 The planted faults were caught in the same run: servo_mirror_swapped fails the drawn cell's
 startup row, load_source_on_lp its LVS, and st_gate_on_input the filter's technique row (2.73 dB against 4).
+
+### Corner crossings
+
+crossings/tracker_crossings.toml holds the crossings that are not locked corners: ss at 1.98 V
+and -20 C, ff at 1.62 V and -20 C, ff at 1.98 V and 85 C with resistors and capacitors high,
+and ff at 1.62 V and 85 C. It runs the ac, twotone, noise, tracking, cmfb and startup benches
+with the specification's limits, and the cell's and the banks' block decks with reported rows,
+all on the extracted core. `make crossings` on the present design ended SIGNOFF PASS:
+
+| crossing | code | node A - vcm (mV) | IM3 (dBc) | noise (nV/rtHz) | cmfb code 0 / 63 (deg) | startup (us) | tracking 50 / 100 / 150 MHz (%) | ripple (dB) |
+|---|---|---|---|---|---|---|---|---|
+| ss, 1.98 V, -20 C | 17 | -2.7 | -44.9 | 5.57 | 71.5 / 69.7 | 1.33 | 0.32 / 0.21 / 2.65 | 1.34 |
+| ff, 1.62 V, -20 C | 17 | +9.1 | -44.3 | 5.89 | 72.1 / 70.4 | 0.51 | 0.67 / 0.69 / 1.41 | 1.56 |
+| ff, 1.98 V, 85 C, R and C high | 10 | -11.5 | -48.1 | 7.23 | 71.6 / 70.0 | 1.56 | 0.47 / 1.39 / 3.65 | 1.50 |
+| ff, 1.62 V, 85 C | 15 | -1.2 | -44.2 | 6.97 | 70.8 / 69.2 | 0 | 0.05 / 1.71 / 0.58 | 1.37 |
+
+The start-up at ss, 1.98 V, -20 C was 2.006 µs on the previous cell (Block decks and crossings,
+below) and is 1.33 µs now. The ripple is the stretch row and is missed at every crossing as at every locked
+corner. The cell's static IM3 on its DC sweep misses its own budget at three crossings
+(Datasheet, Corner crossings).
 
 ### IM3 under mismatch at ss_cold_rlow
 
