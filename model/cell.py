@@ -121,17 +121,7 @@ class Admittance:
 
     def two_port(self, frequency):
         """gm, yin, yout and yrev at one frequency; a negative one gives the conjugates."""
-        magnitude = abs(frequency)
-        low, high = self.frequency[0], self.frequency[-1]
-        if not low * (1 - 1e-9) <= magnitude <= high * (1 + 1e-9):
-            raise ModelError(f"{magnitude:.4g} Hz lies outside the cell's ac run ({low:.4g} to {high:.4g} Hz)")
-        where = np.log(min(max(magnitude, low), high))
-        grid = np.log(self.frequency)
-        values = [
-            np.interp(where, grid, table.real) + 1j * np.interp(where, grid, table.imag)
-            for table in (self.gm, self.yin, self.yout, self.yrev)
-        ]
-        return tuple(np.conj(values) if frequency < 0 else values)
+        return tuple(_interpolate(self.frequency, (self.gm, self.yin, self.yout, self.yrev), frequency))
 
 
 @dataclass(frozen=True, eq=False)
@@ -144,14 +134,19 @@ class Slope:
 
     def at(self, frequency):
         """The slope at one frequency; a negative one gives the conjugate."""
-        magnitude = abs(frequency)
-        low, high = self.frequency[0], self.frequency[-1]
-        if not low * (1 - 1e-9) <= magnitude <= high * (1 + 1e-9):
-            raise ModelError(f"{magnitude:.4g} Hz lies outside the cell's ac run ({low:.4g} to {high:.4g} Hz)")
-        where = np.log(min(max(magnitude, low), high))
-        grid = np.log(self.frequency)
-        value = np.interp(where, grid, self.value.real) + 1j * np.interp(where, grid, self.value.imag)
-        return np.conj(value) if frequency < 0 else value
+        return _interpolate(self.frequency, (self.value,), frequency)[0]
+
+
+def _interpolate(axis, tables, frequency):
+    """Complex tables on a log-frequency axis at one frequency; a negative one conjugates."""
+    magnitude = abs(frequency)
+    low, high = axis[0], axis[-1]
+    if not low * (1 - 1e-9) <= magnitude <= high * (1 + 1e-9):
+        raise ModelError(f"{magnitude:.4g} Hz lies outside the cell's ac run ({low:.4g} to {high:.4g} Hz)")
+    where = np.log(min(max(magnitude, low), high))
+    grid = np.log(axis)
+    values = [np.interp(where, grid, table.real) + 1j * np.interp(where, grid, table.imag) for table in tables]
+    return [np.conj(value) if frequency < 0 else value for value in values]
 
 
 def _read_table(path, names, drive):
