@@ -14,7 +14,7 @@ from measure import post
 from measure.ngspice import SimulationError, read_value, signoff_paths, simulate
 from measure.spectrum import MeasureError, figure_lines, read_wrdata
 from model import filter as network_model
-from model.cell import ModelError, read_admittance, read_slope, read_sweep
+from model.cell import ModelError, read_admittance, read_frequency_table, read_slope, read_sweep
 from model.filter import NODE_A, OUTPUT, CommonMode, Node
 from model.tracker import F1, F2, NODE_CAPS_HERTZ, TARGET, Parameters, Spectrum, tone_amplitude
 
@@ -91,28 +91,7 @@ def read_spectrum(path):
 
 def read_table(path, columns):
     """A wrdata file of a frequency axis and `columns` vectors."""
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise ModelError(f"cannot read {path}: {error}") from None
-    lines = text.splitlines()
-    if len(lines) < 3 or not text.endswith("\n"):
-        raise ModelError(f"{path}: empty or cut short")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != columns + 1:
-            raise ModelError(f"{path}: line {number} has {len(fields)} columns, expected {columns + 1}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise ModelError(f"{path}: line {number} is not numeric") from None
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise ModelError(f"{path}: a value is not finite")
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise ModelError(f"{path}: the frequency axis does not increase")
-    return data
+    return read_frequency_table(path, columns)[1]
 
 
 def set_code(text, code):

@@ -149,7 +149,8 @@ def _interpolate(axis, tables, frequency):
     return [np.conj(value) if frequency < 0 else value for value in values]
 
 
-def _read_table(path, names, drive):
+def read_frequency_table(path, columns):
+    """A wrdata table of a frequency axis and `columns` values: its header's names and its rows."""
     try:
         text = open(path, encoding="ascii").read()
     except (OSError, UnicodeDecodeError) as error:
@@ -158,15 +159,13 @@ def _read_table(path, names, drive):
     if len(lines) < 3:
         raise ModelError(f"{path}: empty or cut short")
     if not text.endswith("\n"):
-        raise ModelError(f"{path}: the last line is truncated")
-    if lines[0].split() != ["frequency", *names]:
-        raise ModelError(f"{path}: header {lines[0].split()} is not frequency and {' '.join(names)}")
+        raise ModelError(f"{path}: cut short, the last line is truncated")
 
     rows = []
     for number, line in enumerate(lines[1:], start=2):
         fields = line.split()
-        if len(fields) != len(names) + 1:
-            raise ModelError(f"{path}: line {number} has {len(fields)} columns, expected {len(names) + 1}")
+        if len(fields) != columns + 1:
+            raise ModelError(f"{path}: line {number} has {len(fields)} columns, expected {columns + 1}")
         try:
             rows.append([float(field) for field in fields])
         except ValueError:
@@ -174,11 +173,18 @@ def _read_table(path, names, drive):
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise ModelError(f"{path}: a value is not finite")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise ModelError(f"{path}: the frequency axis does not increase")
+    return lines[0].split(), data
+
+
+def _read_table(path, names, drive):
+    header, data = read_frequency_table(path, len(names))
+    if header != ["frequency", *names]:
+        raise ModelError(f"{path}: header {header} is not frequency and {' '.join(names)}")
 
     frequency = data[:, 0]
     columns = [data[:, k] + 1j * data[:, k + 1] for k in range(1, len(names), 2)]
-    if np.any(np.diff(frequency) <= 0):
-        raise ModelError(f"{path}: the frequency axis does not increase")
     if frequency[0] > LOWEST * (1 + 1e-6) or frequency[-1] < HIGHEST * (1 - 1e-6):
         raise ModelError(
             f"{path}: the {drive} run covers {frequency[0]:.4g} to {frequency[-1]:.4g} Hz, "
