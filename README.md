@@ -54,7 +54,7 @@ schematic run of the present cell is kept, so the table has no schematic column.
 | track_150 | nearest code against 150 MHz | ≤ 6 % | 2.15 % (ss_cold_rlow) | met |
 | cmfb_pm_code0 | common-mode loop phase margin, code 0 | ≥ 50 deg | 69.0 deg (ff_hot) | met |
 | cmfb_pm_code63 | common-mode loop phase margin, code 63 | ≥ 50 deg | 65.2 deg (ff_hot) | met |
-| startup | settling after the supply passes 1.62 V | ≤ 2 us | 1.61 us (ff_hot) | met |
+| startup | settling to within 10 mV after the supply passes 1.62 V | ≤ 2 us | 1.61 us (ff_hot) | met |
 | power | supply power at 1.8 V, tt | ≤ 22 mW | 21.70 mW | met |
 | model_im3 | behavioural model against the transistors' two-tone IM3, at the twotone bench's code | ≤ 3 dB | 1.95 dB (ss_cold), 0.49 at tt | met |
 | im3_typical (stretch) | IM3 at tt | ≤ -40 dBc | -45.4 dBc | met |
@@ -156,8 +156,8 @@ The bench, filter, cell-sweep and bank-im3 targets draw and extract the core fir
 | noise | .noise at the 100 MHz code, source resistors noiseless | vn10_nv |
 | tracking | -3 dB cutoff of all 64 codes | err50_pct err100_pct err150_pct |
 | cmfb | each node's loop opened at its vfb-to-vctl route, double injection, codes 0 and 63 | pm_code0_deg pm_code63_deg |
-| startup | 10 µs supply ramp, codes 0 and 63, settling of the output common mode and the four vls, with the run voided unless both nodes end within 50 mV of vcm, vcm and every vls within 10 mV of the operating point, and the supply current within 2 % of the operating point's | settle_us p_mw |
-| cell_startup (signoff/mgtr_gm.toml) | one drawn cell as the damping cell with a schematic bias_mirror, 10 µs supply ramp, settling of its output common mode and vls | settle_us |
+| startup | 10 µs supply ramp, codes 0 and 63, the time after the supply passes 1.62 V at which the output common mode and every vls are last more than 10 mV from their final values, with the run voided unless both nodes end within 50 mV of vcm, vcm and every vls within 10 mV of the operating point, and the supply current within 2 % of the operating point's | settle_us p_mw |
+| cell_startup (signoff/mgtr_gm.toml) | one drawn cell as the damping cell with a schematic bias_mirror, 10 µs supply ramp, the time after the supply passes 1.62 V at which its output common mode and vls are last more than 10 mV from their final values | settle_us |
 | offset | one mgtr_gm in unity feedback, 30 mismatch samples | vos_mv |
 | node_caps (no row) | capacitance per side of the pole node, node A and the output at codes 0 and 63, the mean of both sides, from the operating point | n0_pole n0_nodea n0_output, with c0_ and unit_ figures in fF |
 | capbank6_im3 (no row) | node A's bank alone, fed from 200 ohm per side, 45 and 50 MHz at 0.27 V per tone | im3_dbc msb_plate_min_v msb_plate_max_v |

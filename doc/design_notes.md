@@ -67,12 +67,12 @@ branch, so the cell has no zero-current state: both servos are fed from the bias
 
 ### The sweep bench loaded vcm
 
-The gate-shift sinks draw 40 µA from each input. On the cell's DC sweep the drive sources
-hung from vcm through a 0 V source, so that current came out of the bias mirror's vcm and
-pulled it down, with every figure of the sweep taken at a wrong common mode (a scratch run,
-not committed). The bench now drives the inputs from a copy of vcm
-(benches/blocks/mgtr_gm_dc.sp). In the filter the current comes from the driving node's
-loads and the common-mode loops take it up.
+The gate-shift sinks draw from each input the current of about 0.3 V across its 5.1 kΩ shift
+resistor, about 60 µA at tt. On the cell's DC sweep the drive sources hung from vcm through a
+0 V source, so that current came out of the bias mirror's vcm and pulled it down, with every
+figure of the sweep taken at a wrong common mode (a scratch run, not committed). The bench now
+drives the inputs from a copy of vcm (benches/blocks/mgtr_gm_dc.sp). In the filter the current
+comes from the driving node's loads and the common-mode loops take it up.
 
 ### Technique row and the two-tone beat
 
